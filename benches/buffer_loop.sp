@@ -19,7 +19,7 @@ iprobehigh 0 fbhigh dc 0 ac 0
 .control
 set num_threads=1
 op
-let core = 1e6*abs(@n.xlow.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids])
+let core = 1e6*abs(@n.xlow.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids])
 echo "core_ua = $&core"
 ac dec 20 1 1g
 alter vprobelow acmag=0

@@ -15,7 +15,7 @@ iprobe 0 vg dc 0 ac 0
 .control
 set num_threads=1
 op
-let core = 1e6*abs(@n.xdut.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids])
+let core = 1e6*abs(@n.xdut.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids])
 echo "core_ua = $&core"
 ac dec 20 1 1g
 alter vprobe acmag=0

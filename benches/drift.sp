@@ -9,12 +9,12 @@ rload vref 0 100k
 
 .control
 set num_threads=1
-save v(vref) @n.xdut.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids]
+save v(vref) @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
 dc temp -40 85 1
 let vr = v(vref)
 let nominal = vr[67]
 let box = 1e6*(vecmax(vr) - vecmin(vr))/(nominal*125)
-let core = 1e6*abs(@n.xdut.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids])
+let core = 1e6*abs(@n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids])
 let core_nominal = core[67]
 let core_least = vecmin(core)
 let cold = vr[0]

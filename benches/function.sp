@@ -15,13 +15,13 @@ cload vref 0 5p
 
 .control
 set num_threads=1
-save v(vref) i(vsup) @n.xdut.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids]
+save v(vref) i(vsup) @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
 tran 20n 80u
 meas tran vref_low avg v(vref) from=36u to=40u
 meas tran vref_high avg v(vref) from=76u to=80u
 meas tran supply_low avg i(vsup) from=36u to=40u
 meas tran supply_high avg i(vsup) from=76u to=80u
-meas tran core_low avg @n.xdut.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids] from=36u to=40u
+meas tran core_low avg @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids] from=36u to=40u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)
 let worst = max(abs(error_low), abs(error_high))

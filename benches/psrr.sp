@@ -14,9 +14,9 @@ op
 let supply = v(avdd)
 let below = supply - 0.05
 let above = supply + 0.05
-save v(vreflow) v(vrefhigh) v(avdd) @n.xlow.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids]
+save v(vreflow) v(vrefhigh) v(avdd) @n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
 dc vsup $&below $&above 0.01
-let core = 1e6*abs(@n.xlow.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids][5])
+let core = 1e6*abs(@n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids][5])
 let span = length(v(avdd)) - 1
 let slope_low = (v(vreflow)[span] - v(vreflow)[0])/(v(avdd)[span] - v(avdd)[0])
 let slope_high = (v(vrefhigh)[span] - v(vrefhigh)[0])/(v(avdd)[span] - v(avdd)[0])

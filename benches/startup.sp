@@ -28,11 +28,17 @@ let error_low = 100*abs(final_low/0.6 - 1)
 let error_high = 100*abs(final_high/0.9 - 1)
 let settle = max(settle_low, settle_high)
 let final_error = max(error_low, error_high)
+let overshoot_low = 100*(vecmax(v(vreflow))/final_low - 1)
+let overshoot_high = 100*(vecmax(v(vrefhigh))/final_high - 1)
+let overshoot = max(overshoot_low, overshoot_high)
 set wr_singlescale
 wrdata startup_wave.txt v(vreflow) v(vrefhigh)
 echo "range06_settle_us = $&settle_low"
 echo "range09_settle_us = $&settle_high"
 echo "settle_us = $&settle"
 echo "final_error_pct = $&final_error"
+echo "range06_overshoot_pct = $&overshoot_low"
+echo "range09_overshoot_pct = $&overshoot_high"
+echo "overshoot_pct = $&overshoot"
 .endc
 .end

@@ -17,11 +17,11 @@ cloadhigh vrefhigh 0 5p
 
 .control
 set num_threads=1
-save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids]
+save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
 tran 0.5n 34u 26u
 meas tran quiet_low avg v(vreflow) from=28u to=30u
 meas tran quiet_high avg v(vrefhigh) from=28u to=30u
-meas tran core_low avg @n.xlow.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids] from=28u to=30u
+meas tran core_low avg @n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids] from=28u to=30u
 let deviation_low = 1000*vecmax(abs(v(vreflow) - quiet_low))
 let deviation_high = 1000*vecmax(abs(v(vrefhigh) - quiet_high))
 let worst = max(deviation_low, deviation_high)

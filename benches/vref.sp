@@ -14,11 +14,11 @@ cload vref 0 5p
 
 .control
 set num_threads=1
-save v(vref) @n.xdut.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids]
+save v(vref) @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
 tran 20n 45u
 meas tran vref_low avg v(vref) from=27u to=30u
 meas tran vref_high avg v(vref) from=42u to=45u
-meas tran core_low avg @n.xdut.xchain.xbgcore.xbandgap.xm1.nsg13_hv_pmos[ids] from=27u to=30u
+meas tran core_low avg @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids] from=27u to=30u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)
 let core = 1e6*abs(core_low)

@@ -52,4 +52,20 @@ xmfol avdd g2 out avss sg13_hv_nmos w=42.05u l=4.5u ng=1 as=14.3p ad=14.3p ps=84
 * follower sink, 6 uA
 xmfsk out ibias avss avss sg13_hv_nmos w=12.4u l=15u ng=1 as=4.216p ad=4.216p ps=25.48u pd=25.48u
 
+* wire load estimates, metal1 at 0.09 fF/um over the routed length
+* out is the pin route to the ADC, g2 runs from the folding node to the follower and the compensation capacitor
+cwinp inp avss 4f
+cwfb fb avss 4f
+cwout out avss 18f
+cwibias ibias avss 3f
+cwvbp vbp avss 3f
+cwvbpc vbpc avss 3f
+cwvbnc vbnc avss 3f
+cwtail tail avss 3f
+cwfolda folda avss 2f
+cwfoldb foldb avss 2f
+cwmirror mirror avss 3f
+cwg2 g2 avss 5f
+cwloada loada avss 1f
+cwloadb loadb avss 1f
 .ends
