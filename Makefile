@@ -33,3 +33,16 @@ clean:
 plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
+
+# drawn core, and its picture in doc/
+.PHONY: layout layout-plot
+layout:
+	$(PYTHON_EXE) layout/bgcore.py build/gds/bgcore.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/bgcore.gds doc/bgcore_layout.png
+
+# schematic at the crossings of the specified ranges, outside CI, rewrites doc/crossings.rst
+.PHONY: crossings
+crossings:
+	$(PYTHON) crossings/run.py

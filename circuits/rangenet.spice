@@ -29,7 +29,8 @@ xmplo sello selhi avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1
 xmphi selhi sello avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * power-up bias toward the 0.6 V tap
-* with vdl absent both pull-downs are off. the capacitors couple sello up and selhi down on the avdd ramp, and the weak hold device keeps selhi low. it conducts only while selhi is already low, so it draws no static current.
+* with vdl absent both pull-downs are off and the capacitors couple sello up and selhi down. the latch resolves before avdd reaches about 0.1 V, where the coupling current still outweighs the device currents, so they set the state on 1 ms and 10 ms ramps too. without them it came up on 0.9 V at sf and -40 C.
+* xmnhold conducts whenever sello is high. in the 0.6 V state selhi is already low, so it draws no static current, but on every flip to 0.9 V it opposes xmphi until xmnlo has pulled sello below its threshold.
 xmnhold selhi sello avss avss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcuplo avdd sello cap_cmim w=6u l=6u
 xcuphi avss selhi cap_cmim w=6u l=6u

@@ -5,6 +5,8 @@ Design of Analog CMOS Circuits with Lookup Tables", section 1.3: fT is set to
 ten times the unity-gain frequency that the loop needs, gm/ID is read at that
 fT for every tabulated L, and the L of greatest gm/gds is taken. Input pairs
 and the current sources facing them are then grown for the offset budget.
+Every device is drawn within the model's range, as fingers of at most 10 um
+and, where a current source needs more length, as equal units in series.
 """
 
 import math
@@ -21,6 +23,9 @@ PLATEAU_FRACTION = 0.9               # stay below the weak-inversion gm/ID peak,
 SOURCE_GM_ID = 5.0                   # current sources in strong inversion, about 0.4 V overdrive
 AVT = {"nmos": 7.0, "pmos": 4.5}     # mV um, kit mismatch of the hv devices
 GRID = 0.05                          # um, drawn size grid
+MAX_FINGER = 10.0                    # um, hv model card range of W per finger and of L
+MIN_FINGER = 0.3
+MAX_UNITS = 12                       # series units of a current source
 MIM_DENSITY = 1.5e-15                # F/um2, cap_cmim
 
 ERRAMP_FU = 250e3                    # core loop unity-gain frequency
@@ -67,6 +72,8 @@ class Device:
     length: float
     bias: dict
     role: str = ""
+    units: int = 1
+    fingers: int = 1
     gm_id: float = 0.0
     gm: float = 0.0
     ft: float = 0.0
@@ -75,14 +82,21 @@ class Device:
     referred: float = 0.0
     notes: list = field(default_factory=list)
 
+    def __post_init__(self):
+        self.fingers = max(1, math.ceil(self.width / MAX_FINGER - 1e-9))
+        finger = max(snap(self.width / self.fingers), MIN_FINGER)
+        self.width = round(self.fingers * finger, 2)
+
     def evaluate(self):
-        density = self.current / self.width
+        # a stack's gm/Cgg is the unit's over ns squared, and its gm/gds is
+        # given as the unit's, which the stack exceeds
+        density = self.units * self.current / self.width
         point = dict(ID_W=density, L=self.length, **self.bias)
         self.gm_id = lookup(self.kind, "GM_ID", **point)
         self.gm = self.gm_id * self.current
-        self.ft = lookup(self.kind, "GM_CGG", **point) / (2 * math.pi)
+        self.ft = lookup(self.kind, "GM_CGG", **point) / (2 * math.pi * self.units ** 2)
         self.gain = lookup(self.kind, "GM_GDS", **point)
-        self.sigma = AVT[self.kind] / math.sqrt(self.width * self.length)
+        self.sigma = AVT[self.kind] / math.sqrt(self.width * self.units * self.length)
 
 
 @dataclass
@@ -139,31 +153,45 @@ def pair(block, names, current, fu, budget):
 
 
 def current_source(block, names, kind, current, gm_pair, budget, share, bias, role):
-    """Shortest tabulated L at SOURCE_GM_ID whose referred sigma fits its share.
+    """Shortest L at SOURCE_GM_ID whose referred sigma fits its share.
 
     At fixed gm/ID the device's W follows from ID/W, and its sigma referred to
-    the input falls as its gate area grows with L, so L is walked up the table.
+    the input falls as its gate area grows with L, so L is walked up the table
+    and then on in series units of the longest tabulated L.
     """
     table = load(kind)
     target = budget * math.sqrt(share / 2)
     gm = SOURCE_GM_ID * current
+    longest = float(table.axes["L"][-1])
+    steps = [(float(length), 1) for length in table.axes["L"]]
+    steps += [(longest, units) for units in range(2, MAX_UNITS + 1)]
     choice = None
-    for length in table.axes["L"]:
-        width = current / lookup(kind, "ID_W", GM_ID=SOURCE_GM_ID, L=float(length), **bias)
-        choice = (float(length), width)
-        if AVT[kind] / math.sqrt(width * length) * gm / gm_pair <= target:
+    for length, units in steps:
+        # ns units in series with one gate act as one device ns times as long,
+        # so ID/W at a given gm/ID is the unit's over ns and the area is W ns L
+        width = units * current / lookup(kind, "ID_W", GM_ID=SOURCE_GM_ID, L=length, **bias)
+        choice = (length, units, width)
+        if AVT[kind] / math.sqrt(width * units * length) * gm / gm_pair <= target:
             break
-    device = Device(block, names, kind, current, snap(choice[1]), snap(choice[0]), bias, role)
+    length, units, width = choice
+    device = Device(block, names, kind, current, snap(width), snap(length), bias, role,
+                    units=units)
     device.evaluate()
     if device.gm_id * current / gm_pair * device.sigma > target * 1.001:
         device.notes.append(f"referred sigma above its share of {target:.3f} mV")
     return device
 
 
-def copy(source, names, current, role):
-    """A mirror reference or leg at the current density and L of the device it mirrors."""
-    device = Device(source.block, names, source.kind, current,
-                    snap(source.width * current / source.current), source.length, source.bias, role)
+def copy(source, names, current, role, single=False):
+    """A mirror reference or leg at the current density and L of the device it mirrors.
+
+    A single copy is one unit of the source's stack at the same W/L, so its gate
+    area is the stack's over ns squared.
+    """
+    units = 1 if single else source.units
+    width = source.width * current / source.current * units / source.units
+    device = Device(source.block, names, source.kind, current, snap(width), source.length,
+                    source.bias, role, units=units)
     device.evaluate()
     return device
 
@@ -199,8 +227,10 @@ def erramp():
     output = output_stage("erramp", "xmout", "pmos", ERRAMP_OUT_CURRENT, ERRAMP_FU, OUT_BIAS,
                           lambda stage_fu: 2 * math.pi * stage_fu * ERRAMP_LOAD, "second stage")
 
-    references = [copy(sinks, ("xmbn", "xmnb"), ERRAMP_BIAS_CURRENT, "sink reference"),
-                  copy(sinks, ("xmsk",), ERRAMP_OUT_CURRENT, "second-stage sink")]
+    # the bias node reaches every sink gate and is charged by 1 uA after start-up
+    # release, so only the folding sinks, which need the area, carry the stack
+    references = [copy(sinks, ("xmbn", "xmnb"), ERRAMP_BIAS_CURRENT, "sink reference", single=True),
+                  copy(sinks, ("xmsk",), ERRAMP_OUT_CURRENT, "second-stage sink", single=True)]
 
     sigma = refer([entry, sinks, loads], entry.gm)
     miller = Capacitor("erramp", "xcc", ERRAMP_FEEDBACK * entry.gm / (2 * math.pi * ERRAMP_FU))
@@ -255,7 +285,8 @@ def lines(blocks):
     for block, (devices, capacitors, figures) in blocks.items():
         for device in devices:
             for name in device.names:
-                text = (f"{block} {name} w={device.width:g}u l={device.length:g}u  "
+                text = (f"{block} {name} w={device.width:g}u l={device.length:g}u "
+                        f"ng={device.fingers} ns={device.units}  "
                         f"gm/id={device.gm_id:.1f} id={number(device.current)} "
                         f"gm={number(device.gm, 'S')} ft={number(device.ft, 'Hz')} "
                         f"gm/gds={device.gain:.0f} sigma={device.sigma:.3f}mV")

@@ -22,7 +22,9 @@ DIFFUSION = 0.34
 TEMPERATURE = 27.0
 SUPPLY = 3.3
 
-LENGTHS = (0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0, 4.5, 6.5, 10.0, 15.0, 20.0, 30.0, 40.0, 60.0)
+# the hv model card is valid from L = 0.45 um (0.40 um pmos) to 10 um, so
+# longer devices are drawn as series stacks of these
+LENGTHS = (0.45, 0.6, 0.8, 1.0, 1.3, 1.7, 2.2, 3.0, 4.5, 6.5, 10.0)
 VGS_STEP = 0.025
 VDS_STEP = 0.1
 # ID and gm vanish at VDS = 0, so the ratios are undefined there and the
@@ -96,8 +98,8 @@ def header(kit):
     return "\n".join(lines)
 
 
-def probe_name(model, probe):
-    return f"@n.xm1.n{model}[{probe}]"
+def probe_name(model, probe, instance="xm1"):
+    return f"@n.{instance}.n{model}[{probe}]"
 
 
 def deck(kit, device, length, vsb, outputs):
@@ -128,7 +130,7 @@ wrdata {outputs[1]} {probes}
 """
 
 
-def read_wrdata(path, model, rows):
+def read_wrdata(path, model, rows, instance="xm1"):
     """Read one wrdata file into a dict of probe arrays, checking every value."""
     path = Path(path)
     if not path.is_file():
@@ -137,7 +139,7 @@ def read_wrdata(path, model, rows):
     if not lines:
         raise SweepError(f"empty ngspice output {path}")
     names = lines[0].split()
-    expected = [probe_name(model, probe) for probe in PROBES]
+    expected = [probe_name(model, probe, instance) for probe in PROBES]
     missing = [name for name in expected if name not in names]
     if missing:
         raise SweepError(f"{path}: missing values {', '.join(missing)}")
@@ -156,7 +158,7 @@ def read_wrdata(path, model, rows):
     if not np.all(np.isfinite(array)):
         row = int(np.argwhere(~np.isfinite(array))[0][0]) + 2
         raise SweepError(f"{path}:{row}: value is not a finite number")
-    return {probe: array[:, names.index(probe_name(model, probe))] for probe in PROBES}
+    return {probe: array[:, names.index(probe_name(model, probe, instance))] for probe in PROBES}
 
 
 def run_point(kit, folder, device, length_index, vsb_index):

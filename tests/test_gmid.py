@@ -268,3 +268,8 @@ def test_deck_carries_kit_header(tmp_path):
     assert "sg13_hv_pmos w=10u l=2.2u ng=1 as=3.4p" in text
     assert "vb b 0 0.6" in text
     assert "@n.xm1.nsg13_hv_pmos[gds]" in text
+
+
+def test_lengths_within_model_card():
+    assert sweep.LENGTHS[0] >= 0.45
+    assert sweep.LENGTHS[-1] == 10.0

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -16,7 +17,7 @@ TOLERANCE = 0.5 * size.GRID * 1e-6 + 1e-12
 
 @pytest.fixture(scope="module")
 def sized():
-    """Printed sizes as {(block, instance): (w, l)} in metres.
+    """Printed sizes as {(block, instance): (w, l, ng, ns)}, w and l in metres.
 
     A missing table raises here with the command that builds it.
     """
@@ -24,9 +25,10 @@ def sized():
     for block, (devices, capacitors, _) in size.design().items():
         for device in devices:
             for name in device.names:
-                sizes[block, name] = (device.width * 1e-6, device.length * 1e-6)
+                sizes[block, name] = (device.width * 1e-6, device.length * 1e-6,
+                                      device.fingers, device.units)
         for capacitor in capacitors:
-            sizes[block, capacitor.name] = (capacitor.side * 1e-6, capacitor.side * 1e-6)
+            sizes[block, capacitor.name] = (capacitor.side * 1e-6, capacitor.side * 1e-6, None, 1)
     return sizes
 
 
@@ -37,29 +39,56 @@ def netlist(block):
     return subcircuit(path, block)
 
 
+def units(name, count):
+    return [name] if count == 1 else [f"{name}_{number}" for number in range(1, count + 1)]
+
+
 def test_sizing_prints_every_device(sized):
     printed = size.lines(size.design())
-    for block, name in sized:
-        assert any(line.startswith(f"{block} {name} w=") for line in printed)
+    for (block, name), (_, _, fingers, count) in sized.items():
+        start = f"{block} {name} w="
+        line = next((line for line in printed if line.startswith(start)), None)
+        assert line is not None, start
+        if fingers is not None:
+            assert f" ng={fingers} ns={count} " in line
+
+
+def test_devices_within_model_range(sized):
+    for (block, name), (width, length, fingers, _) in sized.items():
+        if fingers is None:
+            continue
+        finger = width / fingers * 1e6
+        assert length * 1e6 <= size.MAX_FINGER + 1e-6, f"{block} {name}"
+        assert size.MIN_FINGER - 1e-6 <= finger <= size.MAX_FINGER + 1e-6, f"{block} {name}"
 
 
 @pytest.mark.parametrize("block", sorted(NETLISTS))
 def test_netlist_matches_sizing(sized, block):
     instances = netlist(block)
     wrong = []
-    for (owner, name), (width, length) in sorted(sized.items()):
+    for (owner, name), (width, length, fingers, count) in sorted(sized.items()):
         if owner != block:
             continue
-        if name not in instances:
-            wrong.append(f"{name} missing")
-            continue
-        parameters = instances[name]
-        for key, expected in (("w", width), ("l", length)):
-            found = parameters.get(key)
-            if not isinstance(found, float):
-                wrong.append(f"{name} has no {key}")
-            elif abs(found - expected) > TOLERANCE:
-                wrong.append(f"{name} {key}={found * 1e6:g}u but sizing gives {expected * 1e6:g}u")
+        expected = units(name, count)
+        found = sorted(instance for instance in instances
+                       if instance == name or re.fullmatch(rf"{re.escape(name)}_\d+", instance))
+        if found != sorted(expected):
+            wrong.append(f"{name} drawn as {', '.join(found) or 'nothing'}, sizing gives "
+                         f"{', '.join(expected)}")
+        for instance in expected:
+            if instance not in instances:
+                continue
+            parameters = instances[instance]
+            checks = [("w", width, TOLERANCE, 1e6, "u"), ("l", length, TOLERANCE, 1e6, "u")]
+            if fingers is not None:
+                checks.append(("ng", fingers, 0.0, 1, ""))
+            for key, expected_value, tolerance, scale, unit in checks:
+                drawn = parameters.get(key)
+                if not isinstance(drawn, float):
+                    wrong.append(f"{instance} has no {key}")
+                elif abs(drawn - expected_value) > tolerance:
+                    wrong.append(f"{instance} {key}={drawn * scale:g}{unit} but sizing gives "
+                                 f"{expected_value * scale:g}{unit}")
     assert not wrong, f"{NETLISTS[block]}: " + "; ".join(wrong)
 
 
