@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and fix. Figures are from the schematic at the corner named.
+Failures met while the design was built, each with its cause and fix. Figures are from the schematic at the corner named.
 
 Core
 ----
@@ -20,6 +20,15 @@ Release current of the pinched pull-up
 
 Core loop phase margin
    The first amplifier gave 27 degrees at tt. The second stage's right-half-plane zero and the pole at ``vg`` (hold capacitor and the gates of every leg) were too close to the crossover. The strong-inversion amplifier with the script's Miller capacitor and a four-unit nulling resistor (about 48 kOhm) gives 57 to 58 degrees at tt and ss_3v0_m40c.
+
+Start-up sense after the sites grew to 36 units
+   With 36 units a site and the six start-up replicas of the first cut, each replica carried 1/36 of the Q1 branch, the replicas no longer outpulled the 0.35 uA pull-up below about 15 C, and the kick stayed partly on. The drift bench read VREF 13% high at -40 C (1290 ppm/C). Fourteen replicas restore the release at about a quarter of the core current.
+
+Curvature step of one R1 unit
+   At 36 units a site, R1 of 16 units gave a falling curve (43.7 ppm/C at tt) and 17 units a rising one (47.5 ppm/C), so one unit moves the box drift by about 45 ppm/C. R1 is 16 units in series with a parallel pair of units, 16.5 units in all, which gives 8.7 ppm/C at tt with the peak near mid-range.
+
+Start-up overshoot
+   VREF peaked at 2.7 times its final value after release. The amplifier's bias node carries every sink gate of both stages, about 4000 um2, and is charged by the 1 uA bias leg, so the amplifier stayed dead for about 5 us after the kick released. Its second-stage sink and its first stage then came alive together, and the sink pulled ``vg`` down while ``o1`` slewed from avdd through the Miller capacitor. Clamping ``o1`` one diode drop below avdd during the hold cut the peak to 4.0% at tt and 6.7% at ss_3v0_m40c. Making the bias reference and the copies single units, which halves the bias node's gate area, brought it to 3.2% at tt and 3.7% at ss. A five times larger bias leg made it worse (5.3% at tt), because the amplifier then came alive before the core current had settled.
 
 Simulation
 ----------
@@ -43,4 +52,4 @@ Buffer cascode headroom
    The mirror-side PMOS cascode nearly left saturation at ff (0.07 V margin). Wider cascodes and a longer bias diode gave at least 0.2 V at every corner. Stacking the NMOS cascode bias on the sink diode tied the folding node to the sink's VGS and left the pair 0.05 V from triode at ff, so the cascode gates got a long, narrow diode of their own.
 
 Sizing script
-   The PMOS gm went negative deep in cut-off at reverse body bias, which stopped the sweep, so gm and gds are checked only above 1e-14 A/um. The first current-source rule (longest L, gm/ID between 6 and 12) could not meet the amplifier's offset budget inside an L of 10 um (0.76 mV against 0.35 mV). The table now reaches 60 um, and the sources sit at gm/ID 5 with L walked up until their share fits (0.31 mV). Lengths that cannot reach the target fT at any bias are now skipped on the gain locus, where the first version took them as its plateau and chose 60 um pairs 4 mm wide.
+   The PMOS gm went negative deep in cut-off at reverse body bias, which stopped the sweep, so gm and gds are checked only above 1e-14 A/um. The first current-source rule (longest L, gm/ID between 6 and 12) could not meet the amplifier's offset budget inside an L of 10 um (0.76 mV against 0.35 mV). The table was taken to 60 um, and the sources sit at gm/ID 5 with L walked up until their share fits. Lengths above 10 um lie outside the hv model's stated range, so the table now ends at 10 um and a source that needs more length is drawn as a stack of 10 um units (0.326 mV). Lengths that cannot reach the target fT at any bias are now skipped on the gain locus, where the first version took them as its plateau and chose 60 um pairs 4 mm wide.

@@ -88,3 +88,46 @@ Second review
      - model wrong for its purpose
      - The model is not built yet. Its description in ``signoff/pending`` carries the rule: the supply-to-VREF gain rises above the amplifier's first pole up to the tap filter's corner, and the model bench must match the transistors' AC rejection at DC and a decade above that pole.
      - not built yet, listed in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss_3v0_m40c the start-up bench peaked at 1.690 V on the 0.9 V range and 1.605 V on the 0.6 V range. The hold pulled ``o1`` to avdd, and the amplifier's bias node, loaded by about 4000 um2 of sink gates and charged by 1 uA, kept the amplifier dead for about 5 us after release. When it came alive, the second-stage sink pulled ``vg`` down while ``o1`` was still slewing from avdd, and the core current doubled.
+     - harm in use
+     - The hold now clamps ``o1`` one PMOS diode drop below avdd, where the output device is just off, so ``o1`` has only a few hundred mV to move after release. The amplifier's bias reference and its copies are single 10 um units at the sinks' current density, so only the folding sinks load the bias node. Peak over final at the schematic: 3.2% at tt, and at most 3.56% over 30 samples at ss_3v0_m40c.
+     - ``startup_overshoot`` (at most 5%, 30 samples at every corner), and the start-up bench at the crossings
+   * - T2
+     - With one Q1 unit removed, the drift at ss_3v0_m40c read 97.4 ppm/C, and every drift curve rose monotonically.
+     - binding row weaker than it looks
+     - 36 npn13G2 a site, which halves the Q1 to Q2 area-ratio sigma to about 1.8%, and R1 of 16.5 units (16 in series and a parallel pair) against R0 of 2, which centres the curvature near 25 C at tt. The iref leg moved to 15.16/16 um to centre VREF. The start-up sense grew to 14 replicas, because each Q1 unit now carries 1/36 of the branch.
+     - ``drift_06_mismatch`` (at most 60 ppm/C, 30 samples at every corner), ``drift_06_typical``
+   * - T3
+     - The simulated netlists carried no wire load.
+     - requirement not met
+     - Every net of every block carries an estimate inside its subcircuit, at 0.09 fF/um of Metal1 (the kit's extraction rules give 35 aF/um2 of area and 40 aF/um of fringe) over its expected route length. A drawn block drops its estimates with its schematic, because its extraction replaces them.
+     - every row, on the schematic blocks
+   * - T4
+     - Devices of L 16 to 60 um and single fingers up to 147 um lay outside the hv model's stated range.
+     - model used outside its range
+     - Every device is drawn as fingers of at most 10 um and series stacks of equal units of at most 10 um. The gm/ID sweep ends at 10 um, and the sizing script walks series units at 10 um where a current source needs more length, taking a stack of ns units as one device ns times as long.
+     - ``tests/test_sizing.py`` (every unit present with the printed size, and every device inside the range), LVS of the drawn core
+   * - T5
+     - The comment on ``xmnhold`` was wrong, and power-up on slow ramps was never simulated.
+     - possible wrong range at power-up
+     - The comment now says that ``xmnhold`` conducts whenever ``sello`` is high and opposes ``xmphi`` at the start of a flip to 0.9 V. Power-up on a 1 ms avdd ramp with vdl absent and with vdl 1 ms late chose 0.6 V at every crossing, so the latch was left as it is. Runs with devices removed showed that the two couplers set the state (without them the latch came up on 0.9 V at sf and -40 C on 1 ms and 10 ms ramps), and that ``xmnhold`` does not.
+     - the power-up bench in ``make crossings`` (``doc/crossings.rst``)
+   * - T6
+     - Off-grid pmos gm/Cgg was up to 73% off in weak inversion, and a driven lookup just above the gm/ID peak returned ID/W 277% off.
+     - sizing tool wrong in part of its range
+     - Each quantity is interpolated on a log scale where it is positive above the table's current floor, with cells below the floor treated as off. A driven lookup solves the same interpolated curve that the forward lookup uses, and is refused on the ambiguous branch below the gm/ID peak and where ID/W moves more than 15 times faster than gm/ID.
+     - ``tests/test_lookup_direct.py`` (off-grid points against direct ngspice runs of the same 10 um device, both kinds, short and long L, weak and strong inversion)

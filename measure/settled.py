@@ -18,6 +18,11 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"no such command|Undefined parameter|Unable to open input file|RHS .* invalid|no such vector", re.M)
 
 
+# a cold power-up of the 324 HBTs can stop with 'timestep too small' under gear while
+# trapezoidal integration gets through; the power-up only seeds the deck's operating point
+POWER_UP_METHODS = ("gear", "trap")
+
+
 class SettleError(RuntimeError):
     pass
 
@@ -96,9 +101,18 @@ def main(argv=None):
     # power-up from zero
     warm = [f"option temp={args.temp:g}"] if args.temp is not None else []
     settle = folder / "settle.sp"
-    settle.write_text("\n".join([*top, ".control", "set num_threads=1", *warm, f"tran 20n {args.until}",
-                                 "set filetype=ascii", "write settle.raw", ".endc", ".end", ""]))
-    ngspice(settle, folder)
+    for method in POWER_UP_METHODS:
+        settle.write_text("\n".join([*top, ".control", "set num_threads=1", *warm, f"option method={method}",
+                                     f"tran 20n {args.until}", "set filetype=ascii", "write settle.raw",
+                                     ".endc", ".end", ""]))
+        try:
+            ngspice(settle, folder)
+            break
+        except SettleError as error:
+            if method == POWER_UP_METHODS[-1] or "Timestep too small" not in str(error):
+                raise
+            print(f"settled: power-up with method={method} stopped on a time step, retried with "
+                  f"method={POWER_UP_METHODS[-1]}", file=sys.stderr)
     voltages = last_point(folder / "settle.raw")
     if not voltages:
         raise SettleError("the power-up transient gave no node voltages")
