@@ -16,10 +16,12 @@ iprobelow 0 fblow dc 0 ac 0
 vprobehigh outhigh fbhigh dc 0 ac 1
 iprobehigh 0 fbhigh dc 0 ac 0
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
 op
-let core = 1e6*abs(@n.xlow.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids])
+let core = 1e6*16/5.5*abs(@n.xlow.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
 echo "core_ua = $&core"
 ac dec 20 1 1g
 alter vprobelow acmag=0

@@ -12,10 +12,12 @@ cload vref 0 5p
 vprobe vamp vg dc 0 ac 1
 iprobe 0 vg dc 0 ac 0
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
 op
-let core = 1e6*abs(@n.xdut.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids])
+let core = 1e6*16/5.5*abs(@n.xdut.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
 echo "core_ua = $&core"
 ac dec 20 1 1g
 alter vprobe acmag=0

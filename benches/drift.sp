@@ -7,14 +7,16 @@ vrange range 0 0
 xdut avdd 0 vdl range vref sauref
 rload vref 0 100k
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
-save v(vref) @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
+save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 dc temp -40 85 1
 let vr = v(vref)
 let nominal = vr[67]
 let box = 1e6*(vecmax(vr) - vecmin(vr))/(nominal*125)
-let core = 1e6*abs(@n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids])
+let core = 1e6*16/5.5*abs(@n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
 let core_nominal = core[67]
 let core_least = vecmin(core)
 let cold = vr[0]

@@ -13,20 +13,22 @@ xdut avdd 0 vdl range vref sauref
 rload vref 0 100k
 cload vref 0 5p
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
-save v(vref) i(vsup) @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
+save v(vref) i(vsup) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 tran 20n 80u
 meas tran vref_low avg v(vref) from=36u to=40u
 meas tran vref_high avg v(vref) from=76u to=80u
 meas tran supply_low avg i(vsup) from=36u to=40u
 meas tran supply_high avg i(vsup) from=76u to=80u
-meas tran core_low avg @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids] from=36u to=40u
+meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=36u to=40u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)
 let worst = max(abs(error_low), abs(error_high))
 let idd = -1e6*min(supply_low, supply_high)
-let core = 1e6*abs(core_low)
+let core = 1e6*16/5.5*abs(core_low)
 echo "vref06_v = $&vref_low"
 echo "vref09_v = $&vref_high"
 echo "worst_error_pct = $&worst"

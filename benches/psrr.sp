@@ -8,15 +8,17 @@ rloadlow vreflow 0 100k
 xhigh avdd 0 vdl vdl vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
 op
 let supply = v(avdd)
 let below = supply - 0.05
 let above = supply + 0.05
-save v(vreflow) v(vrefhigh) v(avdd) @n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
+save v(vreflow) v(vrefhigh) v(avdd) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 dc vsup $&below $&above 0.01
-let core = 1e6*abs(@n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids][5])
+let core = 1e6*16/5.5*abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids][5])
 let span = length(v(avdd)) - 1
 let slope_low = (v(vreflow)[span] - v(vreflow)[0])/(v(avdd)[span] - v(avdd)[0])
 let slope_high = (v(vrefhigh)[span] - v(vrefhigh)[0])/(v(avdd)[span] - v(avdd)[0])

@@ -15,17 +15,19 @@ xhigh avddhigh 0 vdl vdl vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
-save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
+save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 tran 0.5n 34u 26u
 meas tran quiet_low avg v(vreflow) from=28u to=30u
 meas tran quiet_high avg v(vrefhigh) from=28u to=30u
-meas tran core_low avg @n.xlow.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids] from=28u to=30u
+meas tran core_low avg @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=28u to=30u
 let deviation_low = 1000*vecmax(abs(v(vreflow) - quiet_low))
 let deviation_high = 1000*vecmax(abs(v(vrefhigh) - quiet_high))
 let worst = max(deviation_low, deviation_high)
-let core = 1e6*abs(core_low)
+let core = 1e6*16/5.5*abs(core_low)
 echo "range06_peak_mv = $&deviation_low"
 echo "range09_peak_mv = $&deviation_high"
 echo "vref_peak_mv = $&worst"

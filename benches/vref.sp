@@ -12,16 +12,18 @@ xdut avdd 0 vdl range vref sauref
 rload vref 0 100k
 cload vref 0 5p
 
+* core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
+* devices are renumbered in its extraction
 .control
 set num_threads=1
-save v(vref) @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids]
+save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 tran 20n 45u
 meas tran vref_low avg v(vref) from=27u to=30u
 meas tran vref_high avg v(vref) from=42u to=45u
-meas tran core_low avg @n.xdut.xchain.xbgcore.xbandgap.xm1_1.nsg13_hv_pmos[ids] from=27u to=30u
+meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=27u to=30u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)
-let core = 1e6*abs(core_low)
+let core = 1e6*16/5.5*abs(core_low)
 echo "vref06_error_pct = $&error_low"
 echo "vref09_error_pct = $&error_high"
 echo "core_ua = $&core"
