@@ -3,7 +3,7 @@ Crossings
 
 The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones with fast passives at the high supply and hot. The specification's ranges also allow the crossings below, where a block can stop working although every locked corner passes. Each block's shortest bench is run once at each crossing, outside CI, and held to the bound of the locked or project row on the same figure. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached 3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, supply and passives.
 
-The figures below come from the schematic (no block is drawn yet) and were written by ``make crossings`` on 2026-12-25, on the working tree of commit e2b3b1b, with uncommitted changes in ``circuits/`` and ``crossings/``, in 6.2 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 3 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
+The figures below come from the schematic (no block is drawn yet) and were written by ``make crossings`` on 2026-12-25, on commit 252fdd0, in 6.2 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 3 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
 
 Corners
 -------
@@ -177,34 +177,34 @@ Start-up
      - 0.9 V settle (us)
      - Status
    * - ss_3v0_m40c
-     - 13.53
-     - 0.3877
-     - 13.51
-     - 13.53
+     - 12.09
+     - 0.3929
+     - 12.09
+     - 12.09
      - met
    * - ff_3v0_85c
-     - 16.95
-     - 0.3465
-     - 16.86
-     - 16.95
+     - 15.23
+     - 0.3292
+     - 15.13
+     - 15.23
      - met
    * - ss_3v0_85c
-     - 21.66
-     - 0.5903
-     - 21.5
-     - 21.66
+     - 19.5
+     - 0.6039
+     - 19.36
+     - 19.5
      - met
    * - ss_bcs_3v0_m40c
-     - 12.7
-     - 0.2471
-     - 12.7
-     - 12.04
+     - 10.82
+     - 0.2415
+     - 10.74
+     - 10.82
      - met
    * - ff_wcs_3v6_85c
-     - 17.07
-     - 0.5929
-     - 16.95
-     - 17.07
+     - 15.33
+     - 0.6064
+     - 15.23
+     - 15.33
      - met
 
 Drift
@@ -220,34 +220,34 @@ Drift
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 17.71
-     - 0.6023
-     - 0.6035
-     - 4.802
-     - met
-   * - ff_3v0_85c
-     - 12.24
-     - 0.5985
-     - 0.5979
-     - 5.812
-     - met
-   * - ss_3v0_85c
-     - 17.71
-     - 0.6023
-     - 0.6035
-     - 4.802
-     - met
-   * - ss_bcs_3v0_m40c
-     - 11.89
-     - 0.5985
-     - 0.5979
-     - 5.812
-     - met
-   * - ff_wcs_3v6_85c
-     - 17.54
+     - 18.17
      - 0.6024
      - 0.6036
-     - 4.802
+     - 4.822
+     - met
+   * - ff_3v0_85c
+     - 11.61
+     - 0.5986
+     - 0.598
+     - 5.837
+     - met
+   * - ss_3v0_85c
+     - 18.17
+     - 0.6024
+     - 0.6036
+     - 4.822
+     - met
+   * - ss_bcs_3v0_m40c
+     - 11.37
+     - 0.5986
+     - 0.598
+     - 5.837
+     - met
+   * - ff_wcs_3v6_85c
+     - 18.14
+     - 0.6024
+     - 0.6036
+     - 4.823
      - met
 
 Buffer loop
@@ -260,19 +260,19 @@ Buffer loop
      - phase margin (deg)
      - Status
    * - ss_3v0_m40c
-     - 76.37
+     - 75.96
      - met
    * - ff_3v0_85c
-     - 73.69
+     - 73.25
      - met
    * - ss_3v0_85c
-     - 77.5
+     - 77.16
      - met
    * - ss_bcs_3v0_m40c
-     - 72.68
+     - 72.18
      - met
    * - ff_wcs_3v6_85c
-     - 77.17
+     - 76.82
      - met
 
 Range step
@@ -289,95 +289,95 @@ Range step
      - VREF low (V)
      - Status
    * - ss_3v0_m40c
-     - 2.322
-     - 2.322
-     - 1.721
+     - 2.319
+     - 2.319
+     - 1.521
      - 0.9035
-     - 0.6023
+     - 0.6024
      - met
    * - ff_3v0_85c
-     - 1.596
-     - 1.596
-     - 1.287
-     - 0.8969
-     - 0.5979
+     - 1.588
+     - 1.588
+     - 1.187
+     - 0.897
+     - 0.598
      - met
    * - ss_3v0_85c
-     - 2.489
-     - 2.489
-     - 2.036
-     - 0.9053
-     - 0.6035
+     - 2.478
+     - 2.478
+     - 1.914
+     - 0.9054
+     - 0.6036
      - met
    * - ss_bcs_3v0_m40c
      - 1.518
      - 1.518
-     - 1.103
+     - 0.9758
      - 0.8978
-     - 0.5985
+     - 0.5986
      - met
    * - ff_wcs_3v6_85c
-     - 2.444
-     - 2.444
-     - 1.976
-     - 0.9053
+     - 2.43
+     - 2.43
+     - 1.839
+     - 0.9054
      - 0.6036
      - met
    * - sf_3v0_m40c
-     - 1.894
-     - 1.894
-     - 1.381
+     - 1.889
+     - 1.889
+     - 1.209
      - 0.9
      - 0.6
      - met
    * - sf_3v0_85c
-     - 2.018
-     - 2.018
-     - 1.638
-     - 0.9001
-     - 0.6001
+     - 2.004
+     - 2.004
+     - 1.522
+     - 0.9002
+     - 0.6002
      - met
    * - fs_3v0_m40c
-     - 1.905
-     - 1.905
-     - 1.395
+     - 1.897
+     - 1.897
+     - 1.221
      - 0.9
      - 0.6
      - met
    * - fs_3v0_85c
-     - 2.028
-     - 2.028
-     - 1.656
-     - 0.9001
-     - 0.6001
+     - 2.014
+     - 2.014
+     - 1.538
+     - 0.9002
+     - 0.6002
      - met
    * - sf_3v6_m40c
      - 1.891
      - 1.891
-     - 1.367
+     - 1.196
      - 0.9
      - 0.6
      - met
    * - sf_3v6_85c
-     - 2.016
-     - 2.016
-     - 1.626
-     - 0.9001
-     - 0.6001
+     - 1.996
+     - 1.996
+     - 1.504
+     - 0.9002
+     - 0.6002
      - met
    * - fs_3v6_m40c
-     - 1.9
-     - 1.9
-     - 1.385
+     - 1.899
+     - 1.899
+     - 1.217
      - 0.9
      - 0.6
      - met
    * - fs_3v6_85c
-     - 2.026
-     - 2.026
-     - 1.64
-     - 0.9001
-     - 0.6001
+     - 2.006
+     - 2.006
+     - 1.523
+     - 0.9002
+     - 0.6002
      - met
 
 Power-up
@@ -394,94 +394,94 @@ Power-up
      - 0.6 V, vdl late
      - Status
    * - ss_3v0_m40c
-     - 0.3877
+     - 0.3929
      - 1
      - 0
-     - 0.3877
+     - 0.3929
      - 1
      - met
    * - ff_3v0_85c
-     - -0.3454
+     - -0.3282
      - 1
      - 0
-     - -0.3454
+     - -0.3282
      - 1
      - met
    * - ss_3v0_85c
-     - 0.5903
+     - 0.604
      - 1
      - 0
-     - 0.5903
+     - 0.604
      - 1
      - met
    * - ss_bcs_3v0_m40c
-     - -0.2466
+     - -0.241
      - 1
      - 0
-     - -0.2466
+     - -0.241
      - 1
      - met
    * - ff_wcs_3v6_85c
-     - 0.593
+     - 0.6065
      - 1
      - 0
-     - 0.593
+     - 0.6065
      - 1
      - met
    * - sf_3v0_m40c
-     - -0.0031
+     - 0.002583
      - 1
      - 0
-     - -0.0031
+     - 0.002583
      - 1
      - met
    * - sf_3v0_85c
-     - 0.01162
+     - 0.02695
      - 1
      - 0
-     - 0.01162
+     - 0.02695
      - 1
      - met
    * - fs_3v0_m40c
-     - -0.00485
+     - 0.00085
      - 1
      - 0
-     - -0.00485
+     - 0.00085
      - 1
      - met
    * - fs_3v0_85c
-     - 0.0116
+     - 0.02662
      - 1
      - 0
-     - 0.0116
+     - 0.02662
      - 1
      - met
    * - sf_3v6_m40c
-     - -0.0024
+     - 0.0005167
      - 1
      - 0
-     - -0.0024
+     - 0.0005167
      - 1
      - met
    * - sf_3v6_85c
-     - 0.01517
+     - 0.0286
      - 1
      - 0
-     - 0.01517
+     - 0.0286
      - 1
      - met
    * - fs_3v6_m40c
-     - -0.0038
+     - -0.0005
      - 1
      - 0
-     - -0.0038
+     - -0.0005
      - 1
      - met
    * - fs_3v6_85c
-     - 0.01573
+     - 0.02908
      - 1
      - 0
-     - 0.01573
+     - 0.0291
      - 1
      - met
 
