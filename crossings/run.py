@@ -155,7 +155,7 @@ def main(argv=None):
             "on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached "
             "3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, "
             "supply and passives.", "",
-            f"The figures below come from the schematic (no block is drawn yet) and were written by ``make crossings`` "
+            f"The figures below come from the schematic of every block, the drawn core included, and were written by ``make crossings`` "
             f"on {date}, {describe_run(root)}, in {minutes:.1f} minutes. That target runs ``{shown}`` "
             f"and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code {done.returncode}.", "",
             "Corners", "-------", "",
