@@ -34,10 +34,15 @@ plots:
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
 
-# drawn core, and its picture in doc/
-.PHONY: layout layout-plot
+# drawn core, its simulated extraction, and its picture in doc/
+.PHONY: layout extract layout-plot
 layout:
 	$(PYTHON_EXE) layout/bgcore.py build/gds/bgcore.gds
+
+# Magic's netlist from signoff, then selft=0 and no shorted dummies for simulation
+extract: layout
+	signoff extract signoff/bgcore.toml -D core_netlist= bgcore
+	$(PYTHON) layout/extracted.py build/extracted/bgcore.spice build/extracted/bgcore_core.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bgcore.gds doc/bgcore_layout.png

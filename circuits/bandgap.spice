@@ -37,25 +37,4 @@ xchold avdd vg cap_cmim w=36u l=36u
 * hbt sites and core resistors, typed out by bandgap_array.py
 xarray va vb avss bandgap_array
 
-* wire load estimates, metal1 at 0.09 fF/um over the routed length
-* vg runs 300 um along every leg, the start-up and the amplifier output, and iref and ibias leave the core
-cwvg vg avss 27f
-cwva va avss 9f
-cwvb vb avss 9f
-cwiref iref avss 18f
-cwibias ibias avss 18f
-cwiamp iamp avss 5f
-cwvcp vcp avss 11f
-cws1 s1 avss 1f
-cws2 s2 avss 1f
-cws3 s3 avss 1f
-cws4 s4 avss 1f
-cws5 s5 avss 1f
-cwm1_1 m1_1 avss 0.5f
-cwm2_1 m2_1 avss 0.5f
-cwm3_1 m3_1 avss 0.5f
-cwmb_1 mb_1 avss 0.5f
-cwma_1 ma_1 avss 0.5f
-cwmv_1 mv_1 avss 0.5f
-
 .ends

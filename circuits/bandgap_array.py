@@ -42,13 +42,6 @@ def netlist():
     for branch, top in (("r1a", "va"), ("r1b", "vb")):
         lines += ["", f"* {branch}, {r1}"]
         lines += string(branch, top, "avss", R1_UNITS, R1_HALVES)
-    lines += ["", "* wire load estimates, metal1 at 0.09 fF/um: va and qe span the 3 by 3 array and",
-              "* the resistors, about 130 um each, and each string joint is a 10 um jumper"]
-    lines += ["cwva va avss 12f", "cwvb vb avss 12f", "cwqe qe avss 22f"]
-    joints = [f"r0{k}" for k in range(1, R0_UNITS)]
-    for branch in ("r1a", "r1b"):
-        joints += [f"{branch}{k}" for k in range(1, R1_UNITS + R1_HALVES)]
-    lines += [f"cw{node} {node} avss 1f" for node in joints]
     lines += ["", ".ends bandgap_array", ""]
     return "\n".join(lines)
 

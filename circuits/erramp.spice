@@ -60,40 +60,4 @@ xrz2 nrz1 nrz2 avss rppd w=2u l=92u
 xrz3 nrz2 nrz3 avss rppd w=2u l=92u
 xrz4 nrz3 vamp avss rppd w=2u l=92u
 
-* wire load estimates, metal1 at 0.09 fF/um over the routed length
-* bias and vcn reach the sinks of both stages, o1 runs from the folding node to the output device and the miller capacitor
-cwbias bias avss 5f
-cwvbp vbp avss 4f
-cwvbp2 vbp2 avss 4f
-cwvcn vcn avss 6f
-cwtail tail avss 3f
-cwinp inp avss 3f
-cwinn inn avss 3f
-cwfa fa avss 2f
-cwfb fb avss 2f
-cwo1 o1 avss 5f
-cwdb db avss 4f
-cwsla sla avss 1f
-cwslb slb avss 1f
-cwvamp vamp avss 5f
-cwnsk nsk avss 1f
-cwnhc nhc avss 1f
-cwholdb holdb avss 2f
-cwncc ncc avss 1f
-cwnrz1 nrz1 avss 1f
-cwnrz2 nrz2 avss 1f
-cwnrz3 nrz3 avss 1f
-cwmfa_1 mfa_1 avss 0.5f
-cwmfb_1 mfb_1 avss 0.5f
-cwmfa_2 mfa_2 avss 0.5f
-cwmfb_2 mfb_2 avss 0.5f
-cwmfa_3 mfa_3 avss 0.5f
-cwmfb_3 mfb_3 avss 0.5f
-cwmfa_4 mfa_4 avss 0.5f
-cwmfb_4 mfb_4 avss 0.5f
-cwmla_1 mla_1 avss 0.5f
-cwmlb_1 mlb_1 avss 0.5f
-cwmbc_1 mbc_1 avss 0.5f
-cwmbc_2 mbc_2 avss 0.5f
-cwmbc_3 mbc_3 avss 0.5f
 .ends

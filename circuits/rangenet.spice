@@ -44,4 +44,27 @@ xmpghi iref sello vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=
 * supply filter, 2.4 pF gives 0.53 us on the 0.9 V tap at ss and -40 C
 xcfilt avss vtap cap_cmim w=40u l=40u
 
+* wire load estimates, metal1 at 0.09 fF/um over the routed length
+* vtap runs 100 um to the buffer, sello and selhi reach the latch and all four gate devices, string joints are 10 um jumpers
+cwvtap vtap avss 9f
+cwiref iref avss 5f
+cwrange range avss 4.5f
+cwrangeb rangeb avss 1f
+cwsello sello avss 4f
+cwselhi selhi avss 4f
+cws1 s1 avss 1f
+cws2 s2 avss 1f
+cws3 s3 avss 1f
+cws4 s4 avss 1f
+cws5 s5 avss 1f
+cws6 s6 avss 1f
+cws7 s7 avss 1f
+cws8 s8 avss 1f
+cws9 s9 avss 1f
+cws10 s10 avss 1f
+cws11 s11 avss 1f
+cws12 s12 avss 1f
+cws13 s13 avss 1f
+cws14 s14 avss 1f
+
 .ends rangenet

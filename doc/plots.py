@@ -1,7 +1,7 @@
 """Datasheet curves: VREF against temperature at each corner, and start-up at tt.
 
-Runs the drift and startup benches through `signoff sim` on the schematic and
-writes doc/vref_temperature.png and doc/startup.png. The PNGs are generated:
+Runs the drift and startup benches through `signoff sim`, on the extracted core
+with the other blocks as schematic, and writes doc/vref_temperature.png and doc/startup.png. The PNGs are generated:
 rerun `make plots` after a change to the circuits.
 """
 
@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c")
-NOTE = {"Software": "doc/plots.py, from signoff sim on the schematic"}
+NOTE = {"Software": "doc/plots.py, from signoff sim on the extracted core"}
 
 
 def simulate(bench, corner):
