@@ -22,7 +22,8 @@ NOTE = {"Software": "doc/plots.py, from signoff sim on the extracted core"}
 
 def simulate(bench, corner):
     out = ROOT / "build" / "plots" / f"{bench}_{corner}"
-    done = subprocess.run(["signoff", "sim", "signoff/sauref.toml", bench, "--corner", corner, "--out", str(out)],
+    done = subprocess.run(["signoff", "sim", "signoff/sauref.toml", bench, "--corner", corner, "--samples", "0",
+                           "--out", str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         sys.exit(f"plots: {bench} at {corner} failed:\n{done.stdout}{done.stderr}")
