@@ -21,16 +21,17 @@ test: deps tables
 	$(PYTHON) -m pytest -q
 
 # whole chain at the typical corner: vref06_v, vref09_v and idd_ua
-run:
+run: extract
 	signoff sim signoff/sauref.toml function --corner tt_3v3_27c
 
-signoff: tables
+signoff: tables extract
+	signoff run signoff/bgcore.toml
 	signoff run signoff/sauref.toml
 
 clean:
 	rm -rf build
 
-plots:
+plots: extract
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
 

@@ -16,8 +16,6 @@ iprobe 0 vg dc 0 ac 0
 * devices are renumbered in its extraction
 .control
 set num_threads=1
-* sparse 1.3 lost the extracted core's operating point at ff in source stepping, klu holds it
-option klu
 op
 let core = 1e6*16/5.5*abs(@n.xdut.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
 echo "core_ua = $&core"

@@ -12,8 +12,6 @@ rloadhigh vrefhigh 0 100k
 * devices are renumbered in its extraction
 .control
 set num_threads=1
-* sparse 1.3 lost the extracted core's operating point at ff in source stepping, klu holds it
-option klu
 op
 let supply = v(avdd)
 let below = supply - 0.05

@@ -51,7 +51,8 @@ xmsk nsk bias avss avss sg13_hv_nmos w=2.75u l=10u ng=1 as=0.935p ad=0.935p ps=6
 * o1 had to slew 0.8 v down through the miller capacitor after release while the sink pulled vg down,
 * and vref overshot to twice its final value.
 xmhold o1 holdb nhc avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhc nhc nhc avdd avdd sg13_hv_pmos w=2u l=4.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* narrow diode, because 2/4.5 um let the extracted core overshoot 5.6% on some dice at ss_3v0_m40c
+xmhc nhc nhc avdd avdd sg13_hv_pmos w=0.5u l=4.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * miller capacitor with zero-nulling resistor
 xcc ncc o1 cap_cmim w=52.95u l=52.95u

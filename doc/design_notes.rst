@@ -28,7 +28,7 @@ Curvature step of one R1 unit
    At 36 units a site, R1 of 16 units gave a falling curve (43.7 ppm/C at tt) and 17 units a rising one (47.5 ppm/C), so one unit moves the box drift by about 45 ppm/C. R1 is 16 units in series with a parallel pair of units, 16.5 units in all, which gives 8.7 ppm/C at tt with the peak near mid-range.
 
 Start-up overshoot
-   VREF peaked at 2.7 times its final value after release. The amplifier's bias node carries every sink gate of both stages, about 4000 um2, and is charged by the 1 uA bias leg, so the amplifier stayed dead for about 5 us after the kick released. Its second-stage sink and its first stage then came alive together, and the sink pulled ``vg`` down while ``o1`` slewed from avdd through the Miller capacitor. Clamping ``o1`` one diode drop below avdd during the hold cut the peak to 4.0% at tt and 6.7% at ss_3v0_m40c. Making the bias reference and the copies single units, which halves the bias node's gate area, brought it to 3.2% at tt and 3.7% at ss. A five times larger bias leg made it worse (5.3% at tt), because the amplifier then came alive before the core current had settled.
+   VREF peaked at 2.7 times its final value after release. The amplifier's bias node carries every sink gate of both stages, about 4000 um2, and is charged by the 1 uA bias leg, so the amplifier stayed dead for about 5 us after the kick released. Its second-stage sink and its first stage then came alive together, and the sink pulled ``vg`` down while ``o1`` slewed from avdd through the Miller capacitor. Clamping ``o1`` one diode drop below avdd during the hold cut the peak to 4.0% at tt and 6.7% at ss_3v0_m40c. Making the bias reference and the copies single units, which halves the bias node's gate area, brought it to 3.2% at tt and 3.7% at ss. A five times larger bias leg made it worse (5.3% at tt), because the amplifier then came alive before the core current had settled. On the extracted core the peak rose to 4.8% at ss_3v0_m40c and to 5.6% on the worst of 30 samples there. A clamp diode of 1/4.5 um instead of 2/4.5 um gave 5.0%, and 0.5/4.5 um gives 4.8% at ss and 4.7% at tt over 30 samples.
 
 Simulation
 ----------
@@ -41,6 +41,15 @@ MIM capacitor orientation
 
 Control-block scope in the benches
    A bench that ran two transients and compared a vector of the first with one of the second failed, because each analysis opens a new plot and the first run's vectors are not visible in the second. Benches that measure both ranges now simulate two chains side by side in one analysis.
+
+Cold power-up of the HBT array
+   Two of 90 drift runs stopped during the power-up transient at -40 C with 'timestep too small' at a Q1 unit, once the sites held 36 units. ``measure/settled.py`` now retries that power-up once with trapezoidal integration. The power-up only seeds the operating point of the deck, so the method does not reach any figure.
+
+HBTs of the extracted core
+   The extracted npn13G2 lost the schematic's ``selft=0``, so every HBT self-heated, and the 76 dummies of the array, with all terminals on one net, kept their internal nodes at zero bias. The core loop's operating point at tt then fell into the zero-current state, and a start-up run stopped on a time step at a dummy. The simulated netlist now restores ``selft=0`` and leaves the shorted dummies out (``layout/extracted.py``).
+
+Operating point of the extracted core at ff
+   With the extracted core, the operating point of the core loop bench at ff_3v6_85c converged once and then hung in source stepping when the AC analysis recomputed it. Sparse 1.3 reported a singular matrix at the joint of R0. With ``option klu`` in the AC and DC benches the operating point converges at every corner.
 
 Blocks from the first cut
 -------------------------
