@@ -49,7 +49,7 @@ HBTs of the extracted core
    The extracted npn13G2 lost the schematic's ``selft=0``, so every HBT self-heated, and the 76 dummies of the array, with all terminals on one net, kept their internal nodes at zero bias. The core loop's operating point at tt then fell into the zero-current state, and a start-up run stopped on a time step at a dummy. The simulated netlist now restores ``selft=0`` and leaves the shorted dummies out (``layout/extracted.py``).
 
 Operating point of the extracted core at ff
-   With the extracted core, the operating point of the core loop bench at ff_3v6_85c converged once and then hung in source stepping when the AC analysis recomputed it. Sparse 1.3 reported a singular matrix at the joint of R0. With ``option klu`` in the AC and DC benches the operating point converges at every corner.
+   With the extracted core, the operating point of the core loop bench at ff_3v6_85c converged once and then hung in source stepping when the AC analysis recomputed it. Sparse 1.3 reported a singular matrix at the joint of R0. With ``option klu`` the operating point converges at every corner. KLU also ran the cold transients of the extracted core eight times faster with the same figures, so both configurations now use it for every simulation.
 
 Blocks from the first cut
 -------------------------
