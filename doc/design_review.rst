@@ -104,7 +104,7 @@ Review of the first cut
    * - T1
      - At ss_3v0_m40c the start-up bench peaked at 1.690 V on the 0.9 V range and 1.605 V on the 0.6 V range. The hold pulled ``o1`` to avdd, and the amplifier's bias node, loaded by about 4000 um2 of sink gates and charged by 1 uA, kept the amplifier dead for about 5 us after release. When it came alive, the second-stage sink pulled ``vg`` down while ``o1`` was still slewing from avdd, and the core current doubled.
      - harm in use
-     - The hold now clamps ``o1`` one drop of a narrow PMOS diode (0.5/4.5 um) below avdd, where the output device is just off, so ``o1`` has only a few hundred mV to move after release. The amplifier's bias reference and its copies are single 10 um units at the sinks' current density, so only the folding sinks load the bias node. Peak over final on the extracted core: PEAKS.
+     - The hold now clamps ``o1`` one drop of a narrow PMOS diode (0.5/4.5 um) below avdd, where the output device is just off, so ``o1`` has only a few hundred mV to move after release. The amplifier's bias reference and its copies are single 10 um units at the sinks' current density, so only the folding sinks load the bias node. Peak over final on the extracted core: at most 4.85% over 30 samples at ss_3v0_m40c, 4.72% over 30 samples at tt_3v3_27c, and 3.87% at ff_3v6_85c.
      - ``startup_overshoot`` (at most 5%, 30 samples at every corner), and the start-up bench at the crossings
    * - T2
      - With one Q1 unit removed, the drift at ss_3v0_m40c read 97.4 ppm/C, and every drift curve rose monotonically.
