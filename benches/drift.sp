@@ -12,16 +12,16 @@ rload vref 0 100k
 .control
 set num_threads=1
 save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-* 1 C steps, because 2.5 C steps let the sweep jump into the zero-current state on some dice at ss
-dc temp -40 85 1
+dc temp -40 85 2.5
 let vr = v(vref)
-let nominal = vr[67]
+* 27 C lies between the points at 25 C and 27.5 C
+let nominal = vr[26] + 0.8*(vr[27] - vr[26])
 let box = 1e6*(vecmax(vr) - vecmin(vr))/(nominal*125)
 let core = 1e6*16/5.5*abs(@n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
-let core_nominal = core[67]
+let core_nominal = core[26] + 0.8*(core[27] - core[26])
 let core_least = vecmin(core)
 let cold = vr[0]
-let hot = vr[125]
+let hot = vr[50]
 set wr_singlescale
 wrdata drift_curve.txt vr
 echo "box_ppm = $&box"
