@@ -55,7 +55,7 @@ The core is drawn by `layout/bgcore.py` (KLayout Python, run with `$PYTHON_EXE`)
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 3b51cfd, on 2026-12-25, with 8 cores. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF FAIL sauref (not signed off), with the model row as the only open row of the specification.
+Figures from one run of `.ci/run` on a clean clone of commit 3b51cfd, on 2026-12-25, with 8 cores. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF FAIL. That run swept the drift bench in 1 C steps, and on the nominal ff run and on three samples the sweep fell into the core's zero-current solution, which gives the drift figures below. The committed bench sweeps in 2.5 C steps, as the run before it did (commit 0ee6a61, 18.4 minutes). There only ss_3v0_m40c sample 21 did so (21168 ppm/C), and every other row of the specification except the model row was met. The drift-mismatch row stays in `signoff/pending` until the sweep is mended.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
