@@ -12,6 +12,10 @@ rload vref 0 100k
 .control
 set num_threads=1
 save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+* each step starts Newton from the last point; with ngspice's default of 50 iterations a hard step
+* fell back to a full operating point from the junction start, which landed in the zero-current or
+* another false state, so the sweep has room to stay on the powered-up solution
+option itl2=1000
 dc temp -40 85 2.5
 let vr = v(vref)
 * 27 C lies between the points at 25 C and 27.5 C

@@ -51,6 +51,9 @@ HBTs of the extracted core
 Operating point of the extracted core at ff
    With the extracted core, the operating point of the core loop bench at ff_3v6_85c converged once and then hung in source stepping when the AC analysis recomputed it. Sparse 1.3 reported a singular matrix at the joint of R0. With ``option klu`` the operating point converges at every corner. KLU also ran the cold transients of the extracted core eight times faster with the same figures, so both configurations now use it for every simulation.
 
+Temperature sweep of the extracted core
+   On the extracted core, the drift bench's DC sweep from -40 C to 85 C fell into the core's zero-current solution on a few dice and came back later, which read over 15000 ppm/C (ss_3v0_m40c sample 21 with 2.5 C steps; with 1 C steps the nominal ff_3v6_85c sweep and three samples). ngspice starts each step of a DC sweep from the last point with at most ``itl2`` Newton iterations (50 by default) and, when they run out, recomputes a full operating point from the junction start, which need not find the powered-up solution. At ff_3v6_85c the sweep came back into a third, false state, 1.85 mV below the powered-up one, which the transient of the accuracy bench never reaches (0.59616 V against 0.59801 V at 85 C). With ``option itl2=1000`` in the deck, the sweep stays on the powered-up solution: VREF at 85 C equals the accuracy bench's 0.59801 V at ff_3v6_85c, and the 30 samples at ss_3v0_m40c read 8.1 to 44.5 ppm/C with no step between neighbouring points above 0.12 mV.
+
 Blocks from the first cut
 -------------------------
 
