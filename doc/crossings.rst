@@ -3,7 +3,7 @@ Crossings
 
 The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones with fast passives at the high supply and hot. The specification's ranges also allow the crossings below, where a block can stop working although every locked corner passes. Each block's shortest bench is run once at each crossing, outside CI, and held to the bound of the locked or project row on the same figure. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached 3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, supply and passives.
 
-The figures below come from the schematic of every block, the drawn core included, and were written by ``make crossings`` on 2026-12-25, on commit 252fdd0, in 6.2 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 3 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
+The figures below come from the schematic of every block, the drawn core included, and were written by ``make crossings`` on 2026-12-25, on commit 8b54213, in 5.3 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 3 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
 
 Corners
 -------
@@ -177,34 +177,34 @@ Start-up
      - 0.9 V settle (us)
      - Status
    * - ss_3v0_m40c
-     - 12.09
+     - 13.83
      - 0.3929
-     - 12.09
-     - 12.09
+     - 13.83
+     - 13.77
      - met
    * - ff_3v0_85c
-     - 15.23
+     - 17.68
      - 0.3292
-     - 15.13
-     - 15.23
+     - 17.57
+     - 17.68
      - met
    * - ss_3v0_85c
-     - 19.5
+     - 23.03
      - 0.6039
-     - 19.36
-     - 19.5
+     - 22.91
+     - 23.03
      - met
    * - ss_bcs_3v0_m40c
-     - 10.82
+     - 12.28
      - 0.2415
-     - 10.74
-     - 10.82
+     - 12.24
+     - 12.28
      - met
    * - ff_wcs_3v6_85c
-     - 15.33
+     - 17.45
      - 0.6064
-     - 15.23
-     - 15.33
+     - 17.35
+     - 17.45
      - met
 
 Drift
@@ -220,31 +220,31 @@ Drift
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 18.17
+     - 18.14
      - 0.6024
      - 0.6036
      - 4.822
      - met
    * - ff_3v0_85c
-     - 11.61
+     - 11.59
      - 0.5986
      - 0.598
      - 5.837
      - met
    * - ss_3v0_85c
-     - 18.17
+     - 18.14
      - 0.6024
      - 0.6036
      - 4.822
      - met
    * - ss_bcs_3v0_m40c
-     - 11.37
+     - 11.39
      - 0.5986
      - 0.598
      - 5.837
      - met
    * - ff_wcs_3v6_85c
-     - 18.14
+     - 18.11
      - 0.6024
      - 0.6036
      - 4.823
@@ -260,19 +260,19 @@ Buffer loop
      - phase margin (deg)
      - Status
    * - ss_3v0_m40c
-     - 75.96
+     - 75.97
      - met
    * - ff_3v0_85c
-     - 73.25
+     - 73.26
      - met
    * - ss_3v0_85c
      - 77.16
      - met
    * - ss_bcs_3v0_m40c
-     - 72.18
+     - 72.19
      - met
    * - ff_wcs_3v6_85c
-     - 76.82
+     - 76.83
      - met
 
 Range step
@@ -289,93 +289,93 @@ Range step
      - VREF low (V)
      - Status
    * - ss_3v0_m40c
-     - 2.319
-     - 2.319
-     - 1.521
+     - 2.33
+     - 2.33
+     - 1.522
      - 0.9035
      - 0.6024
      - met
    * - ff_3v0_85c
-     - 1.588
-     - 1.588
-     - 1.187
+     - 1.592
+     - 1.592
+     - 1.195
      - 0.897
      - 0.598
      - met
    * - ss_3v0_85c
-     - 2.478
-     - 2.478
-     - 1.914
+     - 2.474
+     - 2.474
+     - 1.919
      - 0.9054
      - 0.6036
      - met
    * - ss_bcs_3v0_m40c
-     - 1.518
-     - 1.518
-     - 0.9758
+     - 1.527
+     - 1.527
+     - 0.9757
      - 0.8978
      - 0.5986
      - met
    * - ff_wcs_3v6_85c
-     - 2.43
-     - 2.43
-     - 1.839
+     - 2.433
+     - 2.433
+     - 1.843
      - 0.9054
      - 0.6036
      - met
    * - sf_3v0_m40c
-     - 1.889
-     - 1.889
+     - 1.9
+     - 1.9
      - 1.209
      - 0.9
      - 0.6
      - met
    * - sf_3v0_85c
-     - 2.004
-     - 2.004
-     - 1.522
+     - 2.009
+     - 2.009
+     - 1.528
      - 0.9002
      - 0.6002
      - met
    * - fs_3v0_m40c
-     - 1.897
-     - 1.897
-     - 1.221
+     - 1.902
+     - 1.902
+     - 1.223
      - 0.9
      - 0.6
      - met
    * - fs_3v0_85c
-     - 2.014
-     - 2.014
+     - 2.022
+     - 2.022
      - 1.538
      - 0.9002
      - 0.6002
      - met
    * - sf_3v6_m40c
-     - 1.891
-     - 1.891
-     - 1.196
+     - 1.89
+     - 1.89
+     - 1.205
      - 0.9
      - 0.6
      - met
    * - sf_3v6_85c
      - 1.996
      - 1.996
-     - 1.504
+     - 1.509
      - 0.9002
      - 0.6002
      - met
    * - fs_3v6_m40c
-     - 1.899
-     - 1.899
-     - 1.217
+     - 1.904
+     - 1.904
+     - 1.218
      - 0.9
      - 0.6
      - met
    * - fs_3v6_85c
-     - 2.006
-     - 2.006
-     - 1.523
+     - 2.013
+     - 2.013
+     - 1.528
      - 0.9002
      - 0.6002
      - met
@@ -436,10 +436,10 @@ Power-up
      - 1
      - met
    * - sf_3v0_85c
-     - 0.02695
+     - 0.02692
      - 1
      - 0
-     - 0.02695
+     - 0.02692
      - 1
      - met
    * - fs_3v0_m40c
@@ -464,10 +464,10 @@ Power-up
      - 1
      - met
    * - sf_3v6_85c
-     - 0.0286
+     - 0.02857
      - 1
      - 0
-     - 0.0286
+     - 0.02857
      - 1
      - met
    * - fs_3v6_m40c
@@ -481,7 +481,7 @@ Power-up
      - 0.02908
      - 1
      - 0
-     - 0.0291
+     - 0.02908
      - 1
      - met
 
