@@ -109,7 +109,7 @@ Review of the first cut
    * - T2
      - With one Q1 unit removed, the drift at ss_3v0_m40c read 97.4 ppm/C, and every drift curve rose monotonically.
      - binding row weaker than it looks
-     - 36 npn13G2 a site, which halves the Q1 to Q2 area-ratio sigma to about 1.8%, and R1 of 16.5 units (16 in series and a parallel pair) against R0 of 2, which centres the curvature near 25 C at tt. The iref leg moved to 15.16/16 um to centre VREF. The start-up sense grew to 14 replicas, because each Q1 unit now carries 1/36 of the branch.
+     - 36 npn13G2 a site, which halves the Q1 to Q2 area-ratio sigma to about 1.8%, and R1 of 16.5 units (16 in series and a parallel pair) against R0 of 2, which centres the curvature near 25 C at tt. The iref leg moved to 15.16/16 um to centre VREF. The start-up sense grew to 14 replicas, because each Q1 unit now carries 1/36 of the branch. On the extracted core, in the clean-clone CI run at commit d68c659, the drift over 30 samples was at most 44.5 ppm/C at ss_3v0_m40c, 43.8 ppm/C at tt_3v3_27c and 53.6 ppm/C at ff_3v6_85c, and 8.7 ppm/C on the nominal die at tt.
      - ``drift_06_mismatch`` (at most 60 ppm/C, 30 samples at every corner), ``drift_06_typical``
    * - T3
      - The simulated netlists carried no wire load.

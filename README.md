@@ -55,7 +55,7 @@ The core is drawn by `layout/bgcore.py` (KLayout Python, run with `$PYTHON_EXE`)
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 3b51cfd, on 2026-12-25, with 8 cores. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF FAIL. That run swept the drift bench in 1 C steps, and on the nominal ff run and on three samples the sweep fell into the core's zero-current solution, which gives the drift figures below. The committed bench sweeps in 2.5 C steps, as the run before it did (commit 0ee6a61, 18.4 minutes). There only ss_3v0_m40c sample 21 did so (21168 ppm/C), and every other row of the specification except the model row was met. The drift-mismatch row stays in `signoff/pending` until the sweep is mended.
+Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12-25, with 8 cores, which took 20.4 minutes. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF OPEN: every row was met except the model row, whose model and bench are not built yet and which is listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -64,8 +64,8 @@ Figures from one run of `.ci/run` on a clean clone of commit 3b51cfd, on 2026-12
 | AVDD current with the 100 kOhm load, worse range | at most 80 | 56.414 | uA | tt_3v3_27c | met on the extracted core |
 | VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | 2.4385 | % | ss_3v0_m40c temp=27 sample 22 | met on the extracted core |
 | VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 2.5144 | % | ss_3v0_m40c temp=27 sample 22 | met on the extracted core |
-| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 22681 | ppm/C | ff_3v6_85c | missed on the extracted core |
-| box-method drift at the typical corner | at most 30 | 8.7217 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
+| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 18.139 | ppm/C | ss_3v0_m40c | met on the extracted core |
+| box-method drift at the typical corner | at most 30 | 8.6808 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
 | DC supply rejection at VREF, worse range | at least 50 | 76.705 | dB | ss_3v0_m40c | met on the extracted core |
 | DC supply rejection at VREF, stretch | at least 65 | 76.705 | dB | ss_3v0_m40c | met on the extracted core (stretch) |
 | peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 3.756 | mV | ss_3v0_m40c | met on the extracted core |
@@ -78,10 +78,10 @@ Figures from one run of `.ci/run` on a clean clone of commit 3b51cfd, on 2026-12
 | peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 4.2896 | % | ss_3v0_m40c | met on the extracted core |
 | start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 4.8456 | % | ss_3v0_m40c sample 24 | met on the extracted core |
 | VREF error 60 us after the supply ramp, worse range, so a start-up into a false state fails | at most 4 | 0.39293 | % | ss_3v0_m40c | met on the extracted core |
-| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 17759 | ppm/C | tt_3v3_27c sample 30 | missed on the extracted core |
+| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 53.584 | ppm/C | ff_3v6_85c sample 20 | met on the extracted core |
 | open-loop gain of the error amplifier in the closed core loop, which sets the supply rejection | at least 80 | 117.33 | dB | tt_3v3_27c | met on the extracted core |
 | core branch current beside the accuracy figures, within 20% of its 5.5 uA nominal | at least 4.4, at most 6.6 | 4.8007 | uA | ss_3v0_m40c temp=27 sample 20 | met on the extracted core |
-| least core branch current over the temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 3.6486e-13 | uA | ff_3v6_85c | missed on the extracted core |
+| least core branch current over the temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.8223 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current at the supply-rejection operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current at the core loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current at the buffer loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
@@ -97,7 +97,7 @@ Figures from one run of `.ci/run` on a clean clone of commit 3b51cfd, on 2026-12
 | phase margin of the core loop, extracted core | 55.01 deg at tt_3v3_27c, 56.03 deg at ss_3v0_m40c, 54.14 deg at ff_3v6_85c (at least 45) |
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
 
-Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic. Every bound was met there. That record was made at commit 252fdd0, before the start-up clamp diode went from 2/4.5 um to 0.5/4.5 um and before klu, and was not run again after those changes.
+Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic, run at commit 8b54213, the circuits of the run above. Every bound was met there.
 
 ## Curves
 
@@ -120,7 +120,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; that run took 23.8 minutes on 8 cores.
+`make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 20.4 minutes on 8 cores.
 
 ### Tools
 
