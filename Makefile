@@ -45,6 +45,11 @@ extract: layout
 	signoff extract signoff/bgcore.toml -D core_netlist= bgcore
 	$(PYTHON) layout/extracted.py build/extracted/bgcore.spice build/extracted/bgcore_core.spice
 
+# the kit's LU.b tie distance and wide-metal spacing, measured by the project's own script
+.PHONY: rules
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/bgcore.gds bgcore
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bgcore.gds doc/bgcore_layout.png
 

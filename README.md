@@ -53,6 +53,18 @@ The core is drawn by `layout/bgcore.py` (KLayout Python, run with `$PYTHON_EXE`)
 
 `make layout` writes `build/gds/bgcore.gds`, and `make extract` writes the netlist that every bench simulates for the core. That netlist is Magic's extraction from `signoff extract`, with two changes made by `layout/extracted.py`. Every npn13G2 gets back the schematic's `selft=0`, because the extraction carries no instance parameter that the layout does not draw (self-heating at 70 nA a unit is under 1 mK). The 76 shorted dummy HBTs are left out, as LVS leaves them out, because their internal nodes at zero bias stopped ngspice's operating point at tt. Both configurations name this netlist as the core's `extracted` netlist, and signoff holds it to the schematic.
 
+Two of the kit's rules are also measured by the project's own script, `layout/rules.py`, which `make rules` runs on `build/gds/bgcore.gds`. It prints one count a rule and exits non-zero on any violation, on a missing file or cell, on unreadable GDS, and when Activ, pSD or Metal1 has no shapes in the cell.
+
+| Rule | Measured |
+|---|---|
+| LU.b | N+ active areas (Activ without pSD or nSD:block, outside NWell and PWell:block) with any part more than 20 um from a substrate tie (Activ under pSD, outside NWell and PWell:block) |
+| M1.e | gaps under 0.22 um beside Metal1 wider than 0.3 um, over a parallel run above 1 um |
+| M2.e to M5.e | gaps under 0.24 um beside Metal2 to Metal5 wider than 0.39 um, over a run above 1 um |
+| M1.f to M5.f | gaps under 0.6 um beside a line wider than 10 um, over a run above 10 um |
+| TM2.bR | gaps under 5 um beside TopMetal2 wider than 5 um, over a run above 50 um |
+
+The distance of LU.b is Euclidean, and every part of the N+ area must be in reach, which is stricter than the kit's deck, whose LU.b passes an area that any tie reaches. The core has no TopMetal2, and the script says so.
+
 ## Results
 
 Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12-25, with 8 cores, which took 20.4 minutes. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF OPEN: every row was met except the model row, whose model and bench are not built yet and which is listed in `signoff/pending`.
@@ -96,6 +108,7 @@ Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12
 | area | 360.7 by 339.5 um (0.122 mm2) |
 | phase margin of the core loop, extracted core | 55.01 deg at tt_3v3_27c, 56.03 deg at ss_3v0_m40c, 54.14 deg at ff_3v6_85c (at least 45) |
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
+| LU.b and wide-metal spacing, the project's own script (`make rules`) | 0 violations of each rule |
 
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic, run at commit 8b54213, the circuits of the run above. Every bound was met there.
 
@@ -120,7 +133,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 20.4 minutes on 8 cores.
+`make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 20.4 minutes on 8 cores.
 
 ### Tools
 
@@ -139,7 +152,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 |---|---|
 | `circuits/` | one subcircuit a block: `bandgap` (with `bandgap_array`, typed out by its script), `erramp`, `bgcore`, `startup`, `rangenet`, `buffer`, and the top levels in `sauref.spice` |
 | `benches/` | plain ngspice decks, one a bench |
-| `layout/` | the core's layout script, its picture, and the rework of its extraction for simulation |
+| `layout/` | the core's layout script, its picture, the rework of its extraction for simulation, and the LU.b and wide-metal spacing script |
 | `gmid/` | the gm/ID sweep (`sweep.py`), `lookup` and `lookup_vgs` (`lookup.py`) and the sizing script (`size.py`) |
 | `measure/` | the phase-margin measurement of the loop benches and the operating-point seeding of the AC and DC benches |
 | `signoff/` | the sign-off configurations, the locked limits copied from the lock, and the pending list |
