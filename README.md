@@ -112,6 +112,18 @@ Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12
 
 Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic, run at commit 8b54213, the circuits of the run above. Every bound was met there.
 
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and each must make a check fail that passes without it. The first lines of every patch say that it is a deliberate test bug.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
+| the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail and the loop bench finds no loop gain |
+| the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range) |
+
+Sauref has no clocked logic. The range pin drives a transistor-level level shifter inside `rangenet`, which the benches simulate as transistors, so there is no logic and no logic fault.
+
 ## Curves
 
 VREF against temperature on the 0.6 V range at each corner (drift bench, extracted core):
