@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 TABLES = build/gmid/nmos.npz build/gmid/pmos.npz
 
-.PHONY: all deps tables sizes test run signoff plots clean
+.PHONY: all deps tables sizes test run signoff plots clean model noise-record
 
 all: tables
 
@@ -24,7 +24,7 @@ test: deps tables
 run: extract
 	signoff sim signoff/sauref.toml function --corner tt_3v3_27c
 
-signoff: tables extract
+signoff: tables extract model
 	signoff run signoff/bgcore.toml
 	signoff run signoff/sauref.toml
 
@@ -34,6 +34,18 @@ clean:
 plots: extract
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	$(PYTHON) doc/plots.py
+
+# behavioural model, loaded by the model bench
+model: build/model/sauref.osdi
+
+build/model/sauref.osdi: model/sauref.va
+	mkdir -p build/model
+	openvaf model/sauref.va -o build/model/sauref.osdi
+
+# 10 ms of seeded supply noise (10 mV rms, flat to 1 MHz) on the model fitted at tt, outside CI
+noise-record: model extract
+	signoff sim signoff/sauref.toml model --corner tt_3v3_27c --samples 0
+	$(PYTHON) -m measure.noise_record build/signoff/sauref.sim.model/spec/model/tt_3v3_27c/sauref_fit.spice
 
 # drawn core, its simulated extraction, and its picture in doc/
 .PHONY: layout extract layout-plot

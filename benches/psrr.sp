@@ -14,14 +14,16 @@ rloadhigh vrefhigh 0 100k
 set num_threads=1
 op
 let supply = v(avdd)
-let below = supply - 0.05
+* the first point of the sweep comes from a full operating point and sits off the continuation by
+* about reltol times VREF, tens of dB of error on a 100 mV span, so it only starts the sweep
+let start = supply - 0.06
 let above = supply + 0.05
 save v(vreflow) v(vrefhigh) v(avdd) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-dc vsup $&below $&above 0.01
-let core = 1e6*16/5.5*abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids][5])
+dc vsup $&start $&above 0.01
+let core = 1e6*16/5.5*abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids][6])
 let span = length(v(avdd)) - 1
-let slope_low = (v(vreflow)[span] - v(vreflow)[0])/(v(avdd)[span] - v(avdd)[0])
-let slope_high = (v(vrefhigh)[span] - v(vrefhigh)[0])/(v(avdd)[span] - v(avdd)[0])
+let slope_low = (v(vreflow)[span] - v(vreflow)[1])/(v(avdd)[span] - v(avdd)[1])
+let slope_high = (v(vrefhigh)[span] - v(vrefhigh)[1])/(v(avdd)[span] - v(avdd)[1])
 let rejection_low = -20*log10(abs(slope_low))
 let rejection_high = -20*log10(abs(slope_high))
 let worst = min(rejection_low, rejection_high)

@@ -54,6 +54,9 @@ Operating point of the extracted core at ff
 Temperature sweep of the extracted core
    On the extracted core, the drift bench's DC sweep from -40 C to 85 C fell into the core's zero-current solution on a few dice and came back later, which read over 15000 ppm/C (ss_3v0_m40c sample 21 with 2.5 C steps; with 1 C steps the nominal ff_3v6_85c sweep and three samples). ngspice starts each step of a DC sweep from the last point with at most ``itl2`` Newton iterations (50 by default) and, when they run out, recomputes a full operating point from the junction start, which need not find the powered-up solution. At ff_3v6_85c the sweep came back into a third, false state, 1.85 mV below the powered-up one, which the transient of the accuracy bench never reaches (0.59616 V against 0.59801 V at 85 C). With ``option itl2=1000`` in the deck, the sweep stays on the powered-up solution: VREF at 85 C equals the accuracy bench's 0.59801 V at ff_3v6_85c, and the 30 samples at ss_3v0_m40c read 8.1 to 44.5 ppm/C with no step between neighbouring points above 0.12 mV.
 
+First point of the supply sweep
+   The DC supply-rejection bench read 77.7 dB at ff_3v6_85c on the 0.9 V range, while the AC supply rejection of the model bench read 65.5 dB, flat from the lowest frequency up to the amplifier's first pole. The bench took the slope between the end points of a 100 mV DC sweep, and the sweep's first point, which comes from a full operating point rather than from the continuation of its neighbour, sat 38 uV off the line of the others, about reltol times VREF. Over the other points the slope gave 65.2 dB. The sweep now starts one step lower and the slope is taken from its second point, which gives 76.7 dB at ss_3v0_m40c as before, and 65.4 dB at ff_3v6_85c against 65.5 dB from the AC bench.
+
 Blocks from the first cut
 -------------------------
 

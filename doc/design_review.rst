@@ -86,8 +86,8 @@ Second review
    * - S2
      - A model whose supply term is a low-pass has the wrong sense above the amplifier's first pole and still passes the temperature comparison.
      - model wrong for its purpose
-     - The model is not built yet. Its description in ``signoff/pending`` carries the rule: the supply-to-VREF gain rises above the amplifier's first pole up to the tap filter's corner, and the model bench must match the transistors' AC rejection at DC and a decade above that pole.
-     - not built yet, listed in ``signoff/pending``
+     - The model's supply gain has the loop's two poles as zeros, rises to the loop's crossover and falls above the tap filter's corner (``doc/model.rst``). The model bench fits it to the transistors' AC rejection and compares the two at DC and a decade above the first pole on both ranges.
+     - ``model_psrr_gap`` at every corner, ``tests/test_model_va.py``
 
 Review of the first cut
 -----------------------

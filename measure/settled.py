@@ -84,6 +84,45 @@ def ngspice(deck, folder):
     return text
 
 
+def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem=""):
+    """Power the deck's circuit up from zero, then run the deck seeded with the final node voltages.
+
+    Returns the deck's log. The files are named settle.*, seeded.* with the stem in front, so two
+    decks can share a folder."""
+    folder = Path(folder)
+    circuit, control = split_deck(deck)
+    top = [f"* {Path(deck).stem}", f".include {header}", f".include {netlist}", *circuit]
+
+    # power-up from zero
+    warm = [f"option temp={temp:g}"] if temp is not None else []
+    settle = folder / f"{stem}settle.sp"
+    for method in POWER_UP_METHODS:
+        settle.write_text("\n".join([*top, ".control", "set num_threads=1", *warm, f"option method={method}",
+                                     f"tran 20n {until}", "set filetype=ascii", f"write {stem}settle.raw",
+                                     ".endc", ".end", ""]))
+        try:
+            ngspice(settle, folder)
+            break
+        except SettleError as error:
+            if method == POWER_UP_METHODS[-1] or "Timestep too small" not in str(error):
+                raise
+            print(f"settled: power-up with method={method} stopped on a time step, retried with "
+                  f"method={POWER_UP_METHODS[-1]}", file=sys.stderr)
+    voltages = last_point(folder / f"{stem}settle.raw")
+    if not voltages:
+        raise SettleError("the power-up transient gave no node voltages")
+
+    # the deck itself, seeded
+    seeds = " ".join(f"v({node})={value:.9g}" for node, value in voltages.items())
+    seeded = folder / f"{stem}seeded.sp"
+    seeded.write_text("\n".join([*top, f".nodeset {seeds}", *control, ".end", ""]))
+    return ngspice(seeded, folder)
+
+
+def figures(text):
+    return [line.strip() for line in text.split("\n") if FIGURE.match(line) and not line.lstrip().startswith(("v(", "i("))]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
@@ -95,37 +134,11 @@ def main(argv=None):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    circuit, control = split_deck(args.deck)
-    top = [f"* {Path(args.deck).stem}", f".include {header}", f".include {netlist}", *circuit]
-
-    # power-up from zero
-    warm = [f"option temp={args.temp:g}"] if args.temp is not None else []
-    settle = folder / "settle.sp"
-    for method in POWER_UP_METHODS:
-        settle.write_text("\n".join([*top, ".control", "set num_threads=1", *warm, f"option method={method}",
-                                     f"tran 20n {args.until}", "set filetype=ascii", "write settle.raw",
-                                     ".endc", ".end", ""]))
-        try:
-            ngspice(settle, folder)
-            break
-        except SettleError as error:
-            if method == POWER_UP_METHODS[-1] or "Timestep too small" not in str(error):
-                raise
-            print(f"settled: power-up with method={method} stopped on a time step, retried with "
-                  f"method={POWER_UP_METHODS[-1]}", file=sys.stderr)
-    voltages = last_point(folder / "settle.raw")
-    if not voltages:
-        raise SettleError("the power-up transient gave no node voltages")
-
-    # the deck itself, seeded
-    seeds = " ".join(f"v({node})={value:.9g}" for node, value in voltages.items())
-    deck = folder / "seeded.sp"
-    deck.write_text("\n".join([*top, f".nodeset {seeds}", *control, ".end", ""]))
-    text = ngspice(deck, folder)
-    figures = [line.strip() for line in text.split("\n") if FIGURE.match(line) and not line.lstrip().startswith(("v(", "i("))]
-    if not figures:
-        raise SettleError(f"{deck.name} printed no figure")
-    print("\n".join(figures))
+    text = settle_and_run(args.deck, folder, header, netlist, args.temp, args.until)
+    printed = figures(text)
+    if not printed:
+        raise SettleError("seeded.sp printed no figure")
+    print("\n".join(printed))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,33 @@
+sauref supply rejection against frequency at vref, one chain on each range
+.include ../circuits/sauref.spice
+
+vsup avdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
+vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
+xlow avdd 0 vdl 0 vreflow sauref
+rloadlow vreflow 0 100k
+cloadlow vreflow 0 5p
+xhigh avdd 0 vdl vdl vrefhigh sauref
+rloadhigh vrefhigh 0 100k
+cloadhigh vrefhigh 0 5p
+
+.control
+set num_threads=1
+save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+op
+let core = 1e6*16/5.5*abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
+echo "core_ua = $&core"
+ac dec 10 10 100meg
+let rejection_low = -db(v(vreflow))
+let rejection_high = -db(v(vrefhigh))
+let low_re = real(v(vreflow))
+let low_im = imag(v(vreflow))
+let high_re = real(v(vrefhigh))
+let high_im = imag(v(vrefhigh))
+let dc_low = rejection_low[0]
+let dc_high = rejection_high[0]
+echo "range06_db = $&dc_low"
+echo "range09_db = $&dc_high"
+set wr_singlescale
+wrdata psrr_ac.txt low_re low_im high_re high_im
+.endc
+.end

@@ -1,0 +1,92 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module sauref(avdd, avss, range, vref);
+    inout avdd, avss, range, vref;
+    electrical avdd, avss, range, vref;
+
+    // supply term states: loop poles, closed-loop resonance, tap filter, buffer feed-through
+    electrical npole1, npole2, nloop, nslope, ntap, nfeed;
+
+    // core, Q1 and the rppd unit
+    parameter real tnom = 300.15 from (0:inf);
+    parameter real vg0 = 1.17 from (0:inf);
+    parameter real vbe0 = 0.65 from (0:inf);
+    parameter real xti = 3.0;
+    parameter real ratio = 8 from (1:inf);
+    parameter real r1 = 197e3 from (0:inf);
+    parameter real r0 = 24e3 from (0:inf);
+    parameter real tc1 = 0;
+    parameter real tc2 = 0;
+
+    // iref leg and string
+    parameter real mirror = 0.9475 from (0:inf);
+    parameter real rstring = 180e3 from (0:inf);
+    parameter real tap06 = 0.6667 from (0:inf);
+    parameter real tap09 = 1.0 from (0:inf);
+
+    // level shifter
+    parameter real vth = 0.6;
+    parameter real vwidth = 0.01 from (0:inf);
+
+    // buffer
+    parameter real offset06 = 0;
+    parameter real offset09 = 0;
+    parameter real offset06tc = 0;
+    parameter real offset09tc = 0;
+    parameter real rout = 10 from (0:inf);
+
+    // supply rejection
+    parameter real vnom = 3.3 from (0:inf);
+    parameter real psrr06 = 1e-4;
+    parameter real psrr09 = 1e-4;
+    parameter real fpole1 = 1.5e3 from (0:inf);
+    parameter real sign1 = -1 from [-1:1];
+    parameter real fpole2 = 50e3 from (0:inf);
+    parameter real sign2 = -1 from [-1:1];
+    parameter real floop = 300e3 from (0:inf);
+    parameter real qloop = 0.7 from (0:inf);
+    parameter real ftap06 = 550e3 from (0:inf);
+    parameter real ftap09 = 370e3 from (0:inf);
+    parameter real psrrhf06 = 0;
+    parameter real psrrhf09 = 0;
+    parameter real fhf = 4e6 from (0:inf);
+
+    real temp, dtemp, vt, vbe, rho, icore, iref, vtop;
+    real select, tap, offset, psrr, psrrhf, wtap, supply;
+
+    analog begin
+        temp = $temperature;
+        dtemp = temp - tnom;
+        vt = `P_K*temp/`P_Q;
+
+        // bandgap core
+        vbe = vg0 - (vg0 - vbe0)*temp/tnom - xti*vt*ln(temp/tnom);
+        rho = 1 + tc1*dtemp + tc2*dtemp*dtemp;
+        icore = vbe/(r1*rho) + vt*ln(ratio)/(r0*rho);
+
+        // string and tap, rho cancels against the core resistors
+        iref = mirror*icore;
+        vtop = iref*rstring*rho;
+        select = 0.5*(1 + tanh((V(range, avss) - vth)/vwidth));
+        tap = tap06 + (tap09 - tap06)*select;
+        offset = offset06 + offset06tc*dtemp + (offset09 - offset06 + (offset09tc - offset06tc)*dtemp)*select;
+        psrr = psrr06 + (psrr09 - psrr06)*select;
+        psrrhf = psrrhf06 + (psrrhf09 - psrrhf06)*select;
+        wtap = `M_TWO_PI*(ftap06 + (ftap09 - ftap06)*select);
+
+        // each pole of the loop gain is a zero of the supply gain, until the loop's crossover
+        supply = V(avdd, avss) - vnom;
+        I(npole1) <+ V(npole1) - supply - sign1*ddt(supply)/(`M_TWO_PI*fpole1);
+        I(npole2) <+ V(npole2) - V(npole1) - sign2*ddt(V(npole1))/(`M_TWO_PI*fpole2);
+        I(nslope) <+ V(nslope) - ddt(V(nloop))/(`M_TWO_PI*floop);
+        I(nloop) <+ V(nloop) + V(nslope)/qloop + ddt(V(nslope))/(`M_TWO_PI*floop) - V(npole2);
+        I(nfeed) <+ V(nfeed) + (ddt(V(nfeed)) - ddt(supply))/(`M_TWO_PI*fhf);
+
+        // tap voltage and its filter
+        I(ntap) <+ V(ntap) - tap*vtop - psrr*V(nloop) + ddt(V(ntap))/wtap;
+
+        // buffer
+        I(vref, avss) <+ (V(vref, avss) - V(ntap) - offset - psrrhf*V(nfeed))/rout;
+    end
+endmodule

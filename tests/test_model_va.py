@@ -1,0 +1,71 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CARD = {"tnom": 300.15, "vg0": 1.17, "vbe0": 0.65, "xti": 3.2, "ratio": 8, "r1": 198e3, "r0": 24e3, "tc1": 1.7e-4,
+        "tc2": 4e-7, "mirror": 0.9475, "rstring": 180e3, "tap06": 2 / 3, "tap09": 1.0, "vth": 0.7, "offset06": 1e-4,
+        "offset09": -2e-4, "offset06tc": 0, "offset09tc": 0, "rout": 1, "vnom": 3.3, "psrr06": 4e-5, "psrr09": -5e-5,
+        "fpole1": 1500, "sign1": -1, "fpole2": 1e9, "sign2": 1, "floop": 300e3, "qloop": 0.7, "ftap06": 500e3,
+        "ftap09": 360e3, "psrrhf06": 0, "psrrhf09": 0, "fhf": 4e6}
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "sauref.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "sauref.va"), "-o", str(path)], check=True, capture_output=True)
+    return path
+
+
+def simulate(folder, osdi, card, analysis):
+    card_lines = " ".join(f"{name}={value:.9g}" for name, value in card.items())
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join([
+        "model check", "vsup avdd 0 dc 3.3 ac 1", "vlow rlow 0 0", "vhigh rhigh 0 1.2",
+        "nlow avdd 0 rlow outlow sauref_fit", "nhigh avdd 0 rhigh outhigh sauref_fit",
+        "rlow outlow 0 100k", "clow outlow 0 5p", "rhigh outhigh 0 100k", "chigh outhigh 0 5p",
+        f".model sauref_fit sauref {card_lines}", ".control", f"pre_osdi {osdi}", "set wr_singlescale",
+        analysis, "wrdata result.txt v(outlow) v(outhigh)", ".endc", ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0 and "error" not in done.stdout.lower(), done.stdout + done.stderr
+    return np.loadtxt(folder / "result.txt")
+
+
+def expected(card, temp_k, tap, offset):
+    vt = 1.380649e-23 * temp_k / 1.602176634e-19
+    ratio = temp_k / card["tnom"]
+    vbe = card["vg0"] - (card["vg0"] - card["vbe0"]) * ratio - card["xti"] * vt * math.log(ratio)
+    current = vbe / card["r1"] + vt * math.log(card["ratio"]) / card["r0"]
+    vout = tap * card["mirror"] * card["rstring"] * current + offset
+    return vout * 100e3 / (100e3 + card["rout"])
+
+
+def test_dc_follows_the_core_equation(tmp_path, osdi):
+    data = simulate(tmp_path, osdi, CARD, "dc temp -40 85 62.5")
+    for row in data:
+        temp_k = row[0] + 273.15
+        assert row[1] == pytest.approx(expected(CARD, temp_k, 2 / 3, 1e-4), abs=1e-6)
+        assert row[2] == pytest.approx(expected(CARD, temp_k, 1.0, -2e-4), abs=1e-6)
+
+
+def test_rppd_coefficient_cancels(tmp_path, osdi):
+    plain = simulate(tmp_path, osdi, {**CARD, "tc1": 0, "tc2": 0}, "dc temp -40 85 62.5")
+    tilted = simulate(tmp_path, osdi, CARD, "dc temp -40 85 62.5")
+    assert np.max(np.abs(plain[:, 1:] - tilted[:, 1:])) < 1e-9
+
+
+def test_supply_gain_rises_above_the_zero_and_falls_above_the_tap(tmp_path, osdi):
+    data = simulate(tmp_path, osdi, CARD, "ac dec 20 10 100meg")
+    frequency = data[:, 0]
+    low = np.abs(data[:, 1] + 1j * data[:, 2])
+    high = np.abs(data[:, 3] + 1j * data[:, 4])
+    assert low[0] == pytest.approx(4e-5, rel=1e-3) and high[0] == pytest.approx(5e-5, rel=1e-3)
+    decade = np.interp(math.log(15e3), np.log(frequency), low)
+    assert decade == pytest.approx(4e-5 * math.hypot(1, 10), rel=0.03)
+    assert np.interp(math.log(30e6), np.log(frequency), low) < 1e-2 * low.max()
+    # right-half-plane zero, so the phase lags while the gain rises
+    phase = np.angle((data[:, 1] + 1j * data[:, 2]) / 4e-5, deg=True)
+    assert np.interp(math.log(1500), np.log(frequency), phase) == pytest.approx(-45, abs=2)

@@ -136,6 +136,10 @@ Start-up from a 1 us supply ramp at tt (startup bench, extracted core):
 
 Both plots are made by `make plots` (`doc/plots.py`), which runs the benches through `signoff sim`.
 
+## Model
+
+`model/sauref.va` is a Verilog-A model of VREF against temperature, supply and range, with the supply rejection's dynamics, for long supply-noise records. The `model` bench fits its parameters to block simulations at each corner (extracted core), compares it with the whole chain over -40 to 85 C on both ranges, and writes the supply-rejection curves of both to `psrr_curve.txt` in its run folder. Its equations, the source of each parameter, the agreement at each corner and a 10 ms noise record are in `doc/model.rst`.
+
 ## Use
 
 Two commands set up and check a fresh clone on a machine with the tools below.
@@ -145,7 +149,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 20.4 minutes on 8 cores.
+`make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 20.4 minutes on 8 cores.
 
 ### Tools
 
@@ -156,6 +160,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | KLayout 0.30 with its Python module (`$PYTHON_EXE`) | the layout script, and the kit's DRC through signoff |
 | Magic and Netgen | extraction and LVS through signoff |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` |
+| OpenVAF | compiles the Verilog-A model for ngspice |
 | Python 3.11 with numpy, scipy and pytest | lookup tables, sizing, measurements and tests (`requirements.txt`) |
 
 ## Layout of the repository
@@ -166,10 +171,11 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `benches/` | plain ngspice decks, one a bench |
 | `layout/` | the core's layout script, its picture, the rework of its extraction for simulation, and the LU.b and wide-metal spacing script |
 | `gmid/` | the gm/ID sweep (`sweep.py`), `lookup` and `lookup_vgs` (`lookup.py`) and the sizing script (`size.py`) |
-| `measure/` | the phase-margin measurement of the loop benches and the operating-point seeding of the AC and DC benches |
+| `model/` | the Verilog-A model |
+| `measure/` | the phase-margin measurement of the loop benches, the operating-point seeding of the AC and DC benches, the model's fit and comparison, and the noise record |
 | `signoff/` | the sign-off configurations, the locked limits copied from the lock, and the pending list |
 | `crossings/` | the configuration and runner of the crossing runs, outside CI |
-| `doc/` | the design review table, the design notes, the crossing record and the curves |
+| `doc/` | the design review table, the design notes, the model, the crossing record and the curves |
 | `tests/` | unit tests, with the inputs that the project wrote in `tests/cases/` and the planted layout fault in `tests/faults/` |
 
 The sizing follows P. G. A. Jespers, "Systematic Design of Analog CMOS Circuits with Lookup Tables", sections 1.2 and 1.3. The lookup tables are built by `make` and never committed.
