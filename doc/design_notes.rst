@@ -57,6 +57,9 @@ Temperature sweep of the extracted core
 First point of the supply sweep
    The DC supply-rejection bench read 77.7 dB at ff_3v6_85c on the 0.9 V range, while the AC supply rejection of the model bench read 65.5 dB, flat from the lowest frequency up to the amplifier's first pole. The bench took the slope between the end points of a 100 mV DC sweep, and the sweep's first point, which comes from a full operating point rather than from the continuation of its neighbour, sat 38 uV off the line of the others, about reltol times VREF. Over the other points the slope gave 65.2 dB. The sweep now starts one step lower and the slope is taken from its second point, which gives 76.7 dB at ss_3v0_m40c as before, and 65.4 dB at ff_3v6_85c against 65.5 dB from the AC bench.
 
+Loop bench on a latched buffer
+   With the buffer's inputs swapped, its loop closes with positive feedback, and the power-up transient that seeds the loop bench leaves the buffer latched at a rail. The loop gain then read -243 dB at the lowest frequency, the phase-margin code stopped with an error, and signoff counts a run without a figure as no catch of a planted fault. A loop whose gain is below unity at the lowest frequency does not regulate, so ``measure/loop.py`` now reports it as a phase margin of -180 degrees with no unity-gain frequency, which fails the stability rows.
+
 Blocks from the first cut
 -------------------------
 

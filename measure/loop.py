@@ -48,6 +48,8 @@ def margin(frequency, gain):
 
     The phase is unwrapped from the lowest frequency. A loop whose low-frequency gain
     has the sign of positive feedback gets the negative of its margin, so it can never pass.
+    A loop whose gain is below unity at the lowest frequency does not regulate (an amplifier
+    latched at a rail reads far below 0 dB), and gets -180 degrees and no unity-gain frequency.
     """
     frequency = np.asarray(frequency, float)
     gain = np.asarray(gain, complex)
@@ -58,7 +60,7 @@ def margin(frequency, gain):
     gain_db = 20 * math.log10(magnitude[0])
     below = np.nonzero(magnitude < 1)[0]
     if magnitude[0] < 1:
-        raise LoopDataError(f"the loop gain is {gain_db:.1f} dB at the lowest frequency, so there is no crossover to judge")
+        return -180.0, 0.0, gain_db
     if not below.size:
         raise LoopDataError(f"the loop gain stays above 0 dB up to {frequency[-1]:.3g} Hz: widen the sweep")
     k = below[0]

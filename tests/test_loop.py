@@ -51,12 +51,18 @@ def test_unstable_loop_is_negative():
     assert margin(frequency, gain)[0] < 0
 
 
-def test_no_crossover_fails():
+def test_no_crossover_within_the_sweep_fails():
     frequency, gain = two_pole(1e4, 10, 1e5)
     with pytest.raises(LoopDataError):
         margin(frequency[:200], gain[:200])
-    with pytest.raises(LoopDataError):
-        margin(frequency, gain * 1e-5)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_loop_below_unity_cannot_pass(sign):
+    frequency, gain = two_pole(1e4, 10, 1e5, sign=sign)
+    found, crossing, gain_db = margin(frequency, gain * 1e-5)
+    assert (found, crossing) == (-180.0, 0.0)
+    assert gain_db == pytest.approx(-20, abs=0.1)
 
 
 def test_reads_wrdata(tmp_path):

@@ -119,7 +119,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Patch | Caught by |
 |---|---|---|
 | the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
-| the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail and the loop bench finds no loop gain |
+| the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees |
 | the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range) |
 
 Sauref has no clocked logic. The range pin drives a transistor-level level shifter inside `rangenet`, which the benches simulate as transistors, so there is no logic and no logic fault.
