@@ -69,3 +69,8 @@ layout-plot: layout
 .PHONY: crossings
 crossings:
 	$(PYTHON) crossings/run.py
+
+# noise, line and load regulation and area on the extracted core, outside CI, rewrites doc/datasheet_figures.rst
+.PHONY: datasheet
+datasheet: extract
+	$(PYTHON) -m datasheet.run

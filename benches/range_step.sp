@@ -25,6 +25,8 @@ let outside_down = window_down and (abs(v(vref) - final_down) gt 0.005*final_dow
 let settle_up = 1e6*(vecmax(time*outside_up) - 30u)
 let settle_down = 1e6*(vecmax(time*outside_down) - 45u)
 let settle = max(settle_up, settle_down)
+set wr_singlescale
+wrdata range_step_wave.txt v(vref)
 echo "up_settle_us = $&settle_up"
 echo "down_settle_us = $&settle_down"
 echo "settle_us = $&settle"

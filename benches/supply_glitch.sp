@@ -28,6 +28,8 @@ let deviation_low = 1000*vecmax(abs(v(vreflow) - quiet_low))
 let deviation_high = 1000*vecmax(abs(v(vrefhigh) - quiet_high))
 let worst = max(deviation_low, deviation_high)
 let core = 1e6*16/5.5*abs(core_low)
+set wr_singlescale
+wrdata supply_glitch_wave.txt v(vreflow) v(vrefhigh)
 echo "range06_peak_mv = $&deviation_low"
 echo "range09_peak_mv = $&deviation_high"
 echo "vref_peak_mv = $&worst"

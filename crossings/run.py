@@ -70,9 +70,9 @@ def number(value):
     return f"{value:.4g}"
 
 
-def describe_run(root):
+def describe_run(root, folders=("circuits", "benches", "measure", "crossings")):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "circuits", "benches", "measure", "crossings"],
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *folders],
                              cwd=root, capture_output=True, text=True).stdout.split("\n")
     changed = sorted({line[3:].strip().split("/")[0] + "/" for line in changed if line.strip()})
     if not commit:

@@ -1,10 +1,13 @@
-"""Datasheet curves: VREF against temperature at each corner, and start-up at tt.
+"""Datasheet curves, written as PNGs in doc/.
 
-Runs the drift and startup benches through `signoff sim`, on the extracted core
-with the other blocks as schematic, and writes doc/vref_temperature.png and doc/startup.png. The PNGs are generated:
-rerun `make plots` after a change to the circuits.
+The curves of VREF against temperature, start-up, range step, supply glitch and output noise come from
+benches that this script runs through `signoff sim`, on the extracted core with the other blocks as
+schematic. The drift spread over mismatch and the supply rejection against frequency are read from a
+sign-off run (`make signoff`), whose folder is given by --signoff-run. Every PNG is generated and
+names its source in its metadata: rerun `make plots` after a change to the circuits.
 """
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -16,48 +19,181 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure.curves import CurveDataError, read_psrr, read_samples  # noqa: E402
+from measure.noise import NoiseDataError, read_spectrum  # noqa: E402
+
 CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c")
-NOTE = {"Software": "doc/plots.py, from signoff sim on the extracted core"}
+TYPICAL = "tt_3v3_27c"
+SIGNOFF = "signoff/sauref.toml"
+DATASHEET = "datasheet/datasheet.toml"
+DRIFT_LIMIT = 60
+OUTPUT = ROOT / "doc"
 
 
-def simulate(bench, corner):
+class PlotError(RuntimeError):
+    pass
+
+
+def simulate(bench, corner, config=SIGNOFF):
     out = ROOT / "build" / "plots" / f"{bench}_{corner}"
-    done = subprocess.run(["signoff", "sim", "signoff/sauref.toml", bench, "--corner", corner, "--samples", "0",
-                           "--out", str(out)],
-                          cwd=ROOT, capture_output=True, text=True)
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
-        sys.exit(f"plots: {bench} at {corner} failed:\n{done.stdout}{done.stderr}")
+        raise PlotError(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
     return out / "spec" / bench / corner
+
+
+def ran(bench, corner, config=SIGNOFF):
+    return f"signoff sim {config} {bench} --corner {corner} --samples 0, extracted core"
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def columns(path):
     if not path.is_file():
-        sys.exit(f"plots: {path} was not written")
+        raise PlotError(f"{path} was not written")
     return np.loadtxt(path, ndmin=2)
 
 
-def plot(name, xlabel, ylabel, curves):
+def plot(name, xlabel, ylabel, curves, source, scale=("linear", "linear"), limit=None):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for x, y, label in curves:
-        axes.plot(x, y, label=label)
+    for x, y, label, *style in curves:
+        axes.plot(x, y, *style, label=label)
+    if limit is not None:
+        axes.axhline(limit[0], color="grey", linestyle="--", linewidth=1, label=limit[1])
+    axes.set_xscale(scale[0])
+    axes.set_yscale(scale[1])
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.grid(alpha=0.3)
+    axes.grid(alpha=0.3, which="both" if "log" in scale else "major")
     axes.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(ROOT / "doc" / name, metadata=NOTE)
+    figure.savefig(OUTPUT / name, metadata={"Software": "doc/plots.py (make plots)", "Source": source})
+    plt.close(figure)
 
 
-def main():
+def vref_temperature(args):
     curves = []
     for corner in CORNERS:
         data = columns(simulate("drift", corner) / "drift_curve.txt")
         curves.append((data[:, 0], data[:, 1] * 1e3, corner))
-    plot("vref_temperature.png", "temperature (C)", "VREF, 0.6 V range (mV)", curves)
+    plot("vref_temperature.png", "temperature (C)", "VREF, 0.6 V range (mV)", curves,
+         ran("drift", " ".join(CORNERS)))
 
-    data = columns(simulate("startup", "tt_3v3_27c") / "startup_wave.txt")
+
+def startup(args):
+    data = columns(simulate("startup", TYPICAL) / "startup_wave.txt")
     plot("startup.png", "time from the start of the supply ramp (us)", "VREF (V)",
-         [(data[:, 0] * 1e6, data[:, 1], "0.6 V range"), (data[:, 0] * 1e6, data[:, 2], "0.9 V range")])
+         [(data[:, 0] * 1e6, data[:, 1], "0.6 V range"), (data[:, 0] * 1e6, data[:, 2], "0.9 V range")],
+         ran("startup", TYPICAL))
+
+
+def range_step(args):
+    data = columns(simulate("range_step", TYPICAL) / "range_step_wave.txt")
+    plot("range_step.png", "time (us), range pin up at 30 us and down at 45 us", "VREF (V)",
+         [(data[:, 0] * 1e6, data[:, 1], TYPICAL)], ran("range_step", TYPICAL))
+
+
+def supply_glitch(args):
+    data = columns(simulate("supply_glitch", TYPICAL) / "supply_glitch_wave.txt")
+    time = data[:, 0]
+    quiet = (time >= 28e-6) & (time <= 30e-6)
+    shown = time >= 29e-6
+    if not quiet.any() or time[-1] < 33e-6:
+        raise PlotError("the supply glitch wave does not cover 28 us to 33 us")
+    curves = [(time[shown] * 1e6, 1e3 * (data[shown, k] - data[quiet, k].mean()), label)
+              for k, label in ((1, "0.6 V range"), (2, "0.9 V range"))]
+    plot("supply_glitch.png", "time (us), 100 mV square wave at 20 MHz from 30 us",
+         "VREF change (mV)", curves, ran("supply_glitch", TYPICAL))
+
+
+def drift_spread(args):
+    values = Path(args.signoff_run) / "spec" / "values.csv"
+    try:
+        samples = read_samples(values, "drift_06_mismatch")
+    except CurveDataError as error:
+        raise PlotError(str(error)) from None
+    missing = [corner for corner in CORNERS if corner not in samples]
+    if missing:
+        raise PlotError(f"{values} has no drift_06_mismatch samples at {', '.join(missing)}")
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    for k, corner in enumerate(CORNERS):
+        found = samples[corner]
+        offsets = np.linspace(-0.25, 0.25, len(found)) if len(found) > 1 else np.zeros(1)
+        axes.plot(k + offsets, found, "o", markersize=3, label=f"{corner} ({len(found)} samples)")
+    axes.axhline(DRIFT_LIMIT, color="grey", linestyle="--", linewidth=1, label=f"limit {DRIFT_LIMIT} ppm/C")
+    axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=8)
+    axes.set_ylabel("box-method drift, 0.6 V range (ppm/C)")
+    axes.set_ylim(0, 1.25 * max(DRIFT_LIMIT, *(max(found) for found in samples.values())))
+    axes.grid(alpha=0.3, axis="y")
+    axes.legend(fontsize=7, ncol=2, loc="upper center")
+    figure.tight_layout()
+    figure.savefig(OUTPUT / "drift_spread.png",
+                   metadata={"Software": "doc/plots.py (make plots)",
+                             "Source": f"{shown(values)}, rows drift_06_mismatch of a sign-off run, extracted core"})
+    plt.close(figure)
+
+
+def psrr(args):
+    path = Path(args.signoff_run) / "spec" / "model" / TYPICAL / "psrr_curve.txt"
+    try:
+        data = read_psrr(path)
+    except CurveDataError as error:
+        raise PlotError(str(error)) from None
+    curves = [(data[:, 0], data[:, k], label, style) for k, label, style in
+              ((1, "transistors, 0.6 V", "C0-"), (2, "transistors, 0.9 V", "C1-"),
+               (3, "model, 0.6 V", "C0--"), (4, "model, 0.9 V", "C1--"))]
+    plot("psrr.png", "frequency (Hz)", "supply rejection (dB)", curves,
+         f"{shown(path)}, model bench of a sign-off run at {TYPICAL}: transistors with the extracted core, "
+         "and the Verilog-A model", scale=("log", "linear"))
+
+
+def noise(args):
+    folder = simulate("noise", TYPICAL, DATASHEET)
+    curves = []
+    for file, label in (("noise_low.txt", "0.6 V range"), ("noise_high.txt", "0.9 V range")):
+        try:
+            frequency, density, _ = read_spectrum(folder / file)
+        except NoiseDataError as error:
+            raise PlotError(str(error)) from None
+        curves.append((frequency, density * 1e9, label))
+    plot("noise.png", "frequency (Hz)", "output noise density (nV/rtHz)", curves,
+         ran("noise", TYPICAL, DATASHEET), scale=("log", "log"))
+
+
+FIGURES = {"drift_spread": drift_spread, "psrr": psrr, "vref_temperature": vref_temperature, "startup": startup,
+           "range_step": range_step, "supply_glitch": supply_glitch, "noise": noise}
+
+
+def main(argv=None):
+    global OUTPUT
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("figures", nargs="*", metavar="FIGURE", help=f"some of {', '.join(FIGURES)} (default: all)")
+    parser.add_argument("--signoff-run", default=str(ROOT / "build" / "signoff" / "sauref"),
+                        help="folder of the sign-off run that holds spec/values.csv and the model bench's runs")
+    parser.add_argument("--doc", default=str(OUTPUT), help="folder of the PNGs")
+    args = parser.parse_args(argv)
+    OUTPUT = Path(args.doc)
+    unknown = [name for name in args.figures if name not in FIGURES]
+    if unknown:
+        parser.error(f"no figure {', '.join(unknown)}")
+
+    # every figure is tried, and each one that could not be drawn is named at the end
+    failed = []
+    for name in args.figures or FIGURES:
+        try:
+            FIGURES[name](args)
+            print(f"plots: {shown(OUTPUT / name)}.png written")
+        except PlotError as error:
+            failed.append(name)
+            print(f"plots: {name} failed: {error}", file=sys.stderr)
+    if failed:
+        sys.exit(f"plots: {len(failed)} of {len(args.figures or FIGURES)} figures were not drawn: {', '.join(failed)}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,57 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def plots(*arguments):
+    return subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def signoff_run(folder, psrr=True, values=True):
+    if psrr:
+        (folder / "spec" / "model" / "tt_3v3_27c").mkdir(parents=True)
+        shutil.copy(CASES / "psrr_curve.txt", folder / "spec" / "model" / "tt_3v3_27c" / "psrr_curve.txt")
+    if values:
+        (folder / "spec").mkdir(parents=True, exist_ok=True)
+        lines = ["row,where,value,unit,netlist"]
+        for k, corner in enumerate(["tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c"]):
+            lines += [f"drift_06_mismatch,{corner} sample {n},{10 + k + n},ppm/C,schematic" for n in range(1, 4)]
+        (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_psrr_and_drift_from_a_signoff_run(tmp_path):
+    run = signoff_run(tmp_path / "run")
+    done = plots("psrr", "drift_spread", "--signoff-run", run, "--doc", tmp_path)
+    assert done.returncode == 0, done.stderr
+    from PIL import Image
+    for name in ("psrr", "drift_spread"):
+        image = Image.open(tmp_path / f"{name}.png")
+        assert image.size == (500, 320)
+        assert image.info["Software"] == "doc/plots.py (make plots)"
+        assert "sign-off run" in image.info["Source"]
+
+
+def test_missing_psrr_curve_fails_and_says_so(tmp_path):
+    run = signoff_run(tmp_path / "run", psrr=False)
+    done = plots("psrr", "drift_spread", "--signoff-run", run, "--doc", tmp_path)
+    assert done.returncode != 0
+    assert "psrr_curve.txt is missing" in done.stderr
+    assert "1 of 2 figures were not drawn: psrr" in done.stderr
+    assert (tmp_path / "drift_spread.png").is_file() and not (tmp_path / "psrr.png").exists()
+
+
+def test_missing_values_fails(tmp_path):
+    run = signoff_run(tmp_path / "run", values=False)
+    done = plots("drift_spread", "--signoff-run", run, "--doc", tmp_path)
+    assert done.returncode != 0 and "values.csv is missing" in done.stderr
+
+
+def test_unknown_figure_fails(tmp_path):
+    done = plots("nokit_curve", "--doc", tmp_path)
+    assert done.returncode != 0 and "no figure nokit_curve" in done.stderr
