@@ -1,39 +1,37 @@
-sauref line regulation, vref at avdd of 3.0 V, 3.3 V and 3.6 V, one chain on each range at each supply
+sauref line regulation, vref over avdd from 3.0 V to 3.6 V, one chain on each range
 .include ../circuits/sauref.spice
 
-* each supply has chains of its own, all powered up together, because an op after a 0.3 V alter of
-* the supply from the settled state fell into the core's zero-current state
-vsuplow avddlow 0 dc 3.0 pwl(0 0 1u 3.0)
-vsupmid avddmid 0 dc 3.3 pwl(0 0 1u 3.3)
-vsuphigh avddhigh 0 dc 3.6 pwl(0 0 1u 3.6)
+* powered up at 3.0 V at every corner, so that one sweep upward covers the whole range by continuation
+vsup avdd 0 dc 3.0 pwl(0 0 1u 3.0)
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-xlow06 avddlow 0 vdl 0 vlow06 sauref
-rlow06 vlow06 0 100k
-xlow09 avddlow 0 vdl vdl vlow09 sauref
-rlow09 vlow09 0 100k
-xmid06 avddmid 0 vdl 0 vmid06 sauref
-rmid06 vmid06 0 100k
-xmid09 avddmid 0 vdl vdl vmid09 sauref
-rmid09 vmid09 0 100k
-xhigh06 avddhigh 0 vdl 0 vhigh06 sauref
-rhigh06 vhigh06 0 100k
-xhigh09 avddhigh 0 vdl vdl vhigh09 sauref
-rhigh09 vhigh09 0 100k
+xlow avdd 0 vdl 0 vreflow sauref
+rloadlow vreflow 0 100k
+xhigh avdd 0 vdl vdl vrefhigh sauref
+rloadhigh vrefhigh 0 100k
 
 * core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
 * devices are renumbered in its extraction
 .control
 set num_threads=1
-op
-let core06 = min(min(abs(@n.xlow06.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]), abs(@n.xmid06.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])), abs(@n.xhigh06.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]))
-let core09 = min(min(abs(@n.xlow09.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]), abs(@n.xmid09.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])), abs(@n.xhigh09.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]))
+save v(vreflow) v(vrefhigh) v(avdd) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] @n.xhigh.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+* the first point comes from a full operating point and sits off the continuation by about reltol
+* times VREF, so the sweep starts one step below 3.0 V and reads from its second point.
+* itl2 keeps each step on the powered-up solution.
+option itl2=1000
+dc vsup 2.99 3.6 0.01
+let low = v(vreflow)
+let high = v(vrefhigh)
+let last = length(low) - 1
+* points 1, 31 and 61 are 3.0 V, 3.3 V and 3.6 V
+let slope06 = 1e6*(low[last] - low[1])/0.6
+let slope09 = 1e6*(high[last] - high[1])/0.6
+let spread06 = 1e6*(max(max(low[1], low[31]), low[last]) - min(min(low[1], low[31]), low[last]))
+let spread09 = 1e6*(max(max(high[1], high[31]), high[last]) - min(min(high[1], high[31]), high[last]))
+let mid06 = low[31]
+let mid09 = high[31]
+let core06 = vecmin(abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]))
+let core09 = vecmin(abs(@n.xhigh.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]))
 let core_least = 1e6*16/5.5*min(core06, core09)
-let slope06 = 1e6*(v(vhigh06) - v(vlow06))/0.6
-let slope09 = 1e6*(v(vhigh09) - v(vlow09))/0.6
-let spread06 = 1e6*(max(max(v(vlow06), v(vmid06)), v(vhigh06)) - min(min(v(vlow06), v(vmid06)), v(vhigh06)))
-let spread09 = 1e6*(max(max(v(vlow09), v(vmid09)), v(vhigh09)) - min(min(v(vlow09), v(vmid09)), v(vhigh09)))
-let mid06 = v(vmid06)
-let mid09 = v(vmid09)
 echo "vref06_3v3_v = $&mid06"
 echo "vref09_3v3_v = $&mid09"
 echo "range06_uv_per_v = $&slope06"

@@ -18,23 +18,17 @@ op
 let core = 1e6*16/5.5*abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
 echo "core_ua = $&core"
 
-* extra sink current of 10% of 6 uA and of 9 uA, first taken away and then added, each
-* operating point from the last. the first one's values go to the const plot, because every
-* op makes a plot of its own and a string copy would keep only six digits
-alter iloadlow dc=-0.6u
-alter iloadhigh dc=-0.9u
-op
+* extra sink current stepped by 10% of 6 uA and of 9 uA either way, one chain at a time, as DC
+* sweeps in which each point starts from the last. the first point of a sweep comes from a full
+* operating point and sits off the continuation by about reltol times VREF, far more than the
+* microvolts of the step, so each sweep starts one step early and reads from its second point
+option itl2=1000
+dc iloadlow -0.7u 0.6u 0.1u
 let low = v(vreflow)
+let change_low = 1e6*(low[length(low) - 1] - low[1])
+dc iloadhigh -1.0u 0.9u 0.1u
 let high = v(vrefhigh)
-set point = $curplot
-setplot const
-let light_low = {$point}.low
-let light_high = {$point}.high
-alter iloadlow dc=0.6u
-alter iloadhigh dc=0.9u
-op
-let change_low = 1e6*(v(vreflow) - const.light_low)
-let change_high = 1e6*(v(vrefhigh) - const.light_high)
+let change_high = 1e6*(high[length(high) - 1] - high[1])
 let rout_low = -change_low/1.2
 let rout_high = -change_high/1.8
 echo "range06_change_uv = $&change_low"

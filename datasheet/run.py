@@ -35,7 +35,7 @@ BENCHES = {
         ("range09_uv_per_v", "VREF change over avdd from 3.0 V to 3.6 V, 0.9 V range", "uV/V"),
         ("range06_spread_uv", "VREF spread over avdd of 3.0 V, 3.3 V and 3.6 V, 0.6 V range", "uV"),
         ("range09_spread_uv", "VREF spread over avdd of 3.0 V, 3.3 V and 3.6 V, 0.9 V range", "uV"),
-        ("core_least_ua", "least core branch current of the six chains", "uA"),
+        ("core_least_ua", "least core branch current over the sweep, both chains", "uA"),
     ]),
     "load_regulation": ("Load regulation", [
         ("range06_zout_ohm", "output impedance at 1 Hz, small signal, 0.6 V range", "Ohm"),
@@ -215,18 +215,16 @@ def main(argv=None):
              "analysis.", ""]
     text += bench_table("noise", corners, figures, failures, typical)
     text += ["Line regulation", "---------------", "",
-             "Chains on each range are powered up at avdd of 3.0 V, 3.3 V and 3.6 V side by side, each loaded with "
-             "100 kOhm, and solved in one operating point. The line regulation is the change of VREF from 3.0 V to "
-             "3.6 V divided by 0.6 V, and the spread is the largest less the least VREF of the three supplies, "
-             "which shows a bow that the end points hide.", ""]
+             "One chain on each range, loaded with 100 kOhm, is powered up at avdd of 3.0 V, and a DC sweep "
+             "then takes avdd to 3.6 V in 10 mV steps, each starting from the last. The line regulation is the "
+             "change of VREF from 3.0 V to 3.6 V divided by 0.6 V, and the spread is the largest less the least "
+             "VREF at 3.0 V, 3.3 V and 3.6 V, which shows a bow that the end points hide.", ""]
     text += bench_table("line_regulation", corners, figures, failures, typical)
     text += ["Load regulation", "---------------", "",
-             "A current sink beside the 100 kOhm load is swept by 10% of the nominal load current either way (DC). "
-             "The output resistance is the drop of VREF per uA of added load. Note that the step moves VREF by "
-             "well under 1 uV, below the operating point's tolerance (reltol of 1e-4, 60 uV at 0.6 V), so the "
-             "step's figure is not reliable and can even take the wrong sign. The small-signal output impedance "
-             "at 1 Hz, from an ac current into VREF at the settled point, has no such limit and is the figure to "
-             "quote.", ""]
+             "A current sink beside the 100 kOhm load is swept by 10% of the nominal load current either way in "
+             "a DC sweep, each point starting from the last, one chain at a time. The output resistance is the "
+             "drop of VREF per uA of added load. The small-signal output impedance at 1 Hz, from an ac current "
+             "into VREF at the settled point, is given beside it.", ""]
     text += bench_table("load_regulation", corners, figures, failures, typical)
     text += ["Area", "----", "",
              f"The bounding box of the top cell ``bgcore`` in ``{args.gds}``, as drawn by ``make layout``.", ""]

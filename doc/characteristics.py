@@ -28,6 +28,8 @@ TABLE = [
     ("buffer_loop_stability", "buffer loop phase margin", "100 kOhm and 5 pF, worse range"),
     ("erramp_gain", "error amplifier open-loop gain", "in the closed core loop"),
     ("model_agreement", "model against transistors, largest VREF difference", "-40 C to 85 C, both ranges"),
+    ("model_psrr_gap", "model against transistors, supply rejection difference",
+     "at DC and a decade above the amplifier's first pole, both ranges"),
 ]
 
 # rows over mismatch samples, given as mean and 3 sigma of the samples' own spread
