@@ -14,23 +14,24 @@ iloadhigh vrefhigh 0 dc 0 ac 1
 * devices are renumbered in its extraction
 .control
 set num_threads=1
-op
-let core = 1e6*16/5.5*abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
-echo "core_ua = $&core"
 
-* extra sink current stepped by 10% of 6 uA and of 9 uA either way, one chain at a time, as DC
-* sweeps in which each point starts from the last. the first point of a sweep comes from a full
-* operating point and sits off the continuation by about reltol times VREF, far more than the
-* microvolts of the step, so each sweep starts one step early and reads from its second point
+* extra sink current stepped by 10% of 6 uA and of 9 uA either way, in one nested DC sweep whose
+* points each start from the last: the 0.6 V chain's load steps inside, the 0.9 V chain's outside.
+* the first point comes from a full operating point and sits off the continuation by about reltol
+* times VREF, far more than the step's change, so the inner sweep starts one step early and is read
+* from its second point. every full operating point takes minutes at ff, so there is only this one.
 option itl2=1000
-dc iloadlow -0.7u 0.6u 0.1u
+save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+dc iloadlow -0.7u 0.6u 0.1u iloadhigh -0.9u 0.9u 1.8u
 let low = v(vreflow)
-let change_low = 1e6*(low[length(low) - 1] - low[1])
-dc iloadhigh -1.0u 0.9u 0.1u
 let high = v(vrefhigh)
-let change_high = 1e6*(high[length(high) - 1] - high[1])
+* 14 inner points a block, the outer step between the blocks
+let change_low = 1e6*(low[13] - low[1])
+let change_high = 1e6*(high[15] - high[1])
 let rout_low = -change_low/1.2
 let rout_high = -change_high/1.8
+let core = 1e6*16/5.5*vecmin(abs(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]))
+echo "core_ua = $&core"
 echo "range06_change_uv = $&change_low"
 echo "range09_change_uv = $&change_high"
 echo "range06_rout_ohm = $&rout_low"
