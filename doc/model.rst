@@ -78,7 +78,7 @@ Agreement
 
 The bench runs the whole chain on both ranges over -40 to 85 C from a settled power-up, and the model over the same points, and prints the largest difference of VREF (``max_error_mv``, limit 1.5 mV). It also compares the supply rejection at DC and a decade above ``fpole1`` on both ranges (``psrr_gap_db``) and writes both curves to ``psrr_curve.txt`` in its run folder (frequency, transistors on 0.6 V and 0.9 V, model on 0.6 V and 0.9 V, in dB of rejection).
 
-Figures from ``signoff sim signoff/sauref.toml model`` at each corner on 2026-12-25, on the circuits of commit 1b6d17c with the model and its bench as committed after it, extracted core with startup, rangenet and buffer as schematic:
+Figures from the model bench in the clean-clone CI run of commit 96311e9 on 2026-12-25, extracted core with startup, rangenet and buffer as schematic:
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ Above the decade point the model follows the transistors within about 4 dB up to
 Supply-noise record
 -------------------
 
-``make noise-record`` fits the model at tt_3v3_27c through the model bench and then runs ``measure/noise_record.py`` on the model alone: 10 ms of Gaussian supply noise, 10 mV rms with a flat spectrum up to 1 MHz (an ideal low-pass on white noise from seed 1, sampled every 0.25 us and written as a PWL source), on both ranges with the 100 kOhm and 5 pF load. It prints VREF's rms and peak deviation from its mean, and the rms that the model's own AC gain predicts for the same spectrum.
+``make noise-record`` (run at commit da57847 on 2026-12-25 for the figures below) fits the model at tt_3v3_27c through the model bench and then runs ``measure/noise_record.py`` on the model alone: 10 ms of Gaussian supply noise, 10 mV rms with a flat spectrum up to 1 MHz (an ideal low-pass on white noise from seed 1, sampled every 0.25 us and written as a PWL source), on both ranges with the 100 kOhm and 5 pF load. It prints VREF's rms and peak deviation from its mean, and the rms that the model's own AC gain predicts for the same spectrum.
 
 .. list-table::
    :header-rows: 1

@@ -67,7 +67,7 @@ The distance of LU.b is Euclidean, and every part of the N+ area must be in reac
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12-25, with 8 cores, which took 20.4 minutes. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF OPEN: every row was met except the model row, whose model and bench are not built yet and which is listed in `signoff/pending`.
+Figures from one run of `.ci/run` on a clean clone of commit 96311e9, on 2026-12-25, with 8 cores, which took 27.8 minutes (single ngspice runs of the datasheet benches, outside CI, shared the machine during it). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF PASS: every row was met, and the three planted circuit faults were caught. `signoff/pending` holds no row.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -78,14 +78,14 @@ Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12
 | VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 2.5144 | % | ss_3v0_m40c temp=27 sample 22 | met on the extracted core |
 | box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 18.139 | ppm/C | ss_3v0_m40c | met on the extracted core |
 | box-method drift at the typical corner | at most 30 | 8.6808 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
-| DC supply rejection at VREF, worse range | at least 50 | 76.705 | dB | ss_3v0_m40c | met on the extracted core |
-| DC supply rejection at VREF, stretch | at least 65 | 76.705 | dB | ss_3v0_m40c | met on the extracted core (stretch) |
+| DC supply rejection at VREF, worse range | at least 50 | 65.442 | dB | ff_3v6_85c | met on the extracted core |
+| DC supply rejection at VREF, stretch | at least 65 | 65.442 | dB | ff_3v6_85c | met on the extracted core (stretch) |
 | peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 3.756 | mV | ss_3v0_m40c | met on the extracted core |
 | from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 15.872 | us | ff_3v6_85c | met on the extracted core |
 | from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 2.3311 | us | ss_3v0_m40c | met on the extracted core |
 | phase margin of the bandgap core loop | at least 45 | 54.14 | deg | ff_3v6_85c | met on the extracted core |
 | phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 73.25 | deg | ff_3v6_85c | met on the extracted core |
-| largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | none | mV | none | not measured |
+| largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | 0.5196 | mV | ff_3v6_85c | met on the extracted core |
 | start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 15.692 | us | tt_3v3_27c sample 24 | met on the extracted core |
 | peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 4.2896 | % | ss_3v0_m40c | met on the extracted core |
 | start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 4.8456 | % | ss_3v0_m40c sample 24 | met on the extracted core |
@@ -98,6 +98,9 @@ Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12
 | core branch current at the core loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current at the buffer loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current before the supply square wave, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
+| tap ratio of the 0.6 V range, vtap over the top of the string, fitted from a simulation of rangenet (10/15 by design) | at least 0.66, at most 0.673 | 0.66667 | V/V | ff_3v6_85c | met on the extracted core |
+| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, both ranges | at most 3 | 1.325 | dB | ff_3v6_85c | met on the extracted core |
+| core branch current at the model bench's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.921 | uA | ss_3v0_m40c | met on the extracted core |
 
 `signoff/bgcore.toml` judges the drawn core alone, and its verdict in the same run was SIGNOFF PASS bgcore.
 
@@ -108,9 +111,9 @@ Figures from one run of `.ci/run` on a clean clone of commit d68c659, on 2026-12
 | area | 360.7 by 339.5 um (0.122 mm2) |
 | phase margin of the core loop, extracted core | 55.01 deg at tt_3v3_27c, 56.03 deg at ss_3v0_m40c, 54.14 deg at ff_3v6_85c (at least 45) |
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
-| LU.b and wide-metal spacing, the project's own script (`make rules`) | 0 violations of each rule |
+| LU.b and wide-metal spacing, the project's own script (`make rules`, in the same CI run) | 0 violations of each rule |
 
-Rows still open, with their reasons, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic, run at commit 8b54213, the circuits of the run above. Every bound was met there.
+A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic, run at commit 8b54213, the circuits of the run above. Every bound was met there.
 
 ## Planted faults
 
@@ -120,21 +123,15 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
 | the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees |
-| the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range) |
+| the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 0.733 against 0.66 to 0.673) |
 
 Sauref has no clocked logic. The range pin drives a transistor-level level shifter inside `rangenet`, which the benches simulate as transistors, so there is no logic and no logic fault.
 
-## Curves
+## Datasheet
 
-VREF against temperature on the 0.6 V range at each corner (drift bench, extracted core):
+The reference manual of the IP is `doc/datasheet.rst`: the design, pins, electrical characteristics (generated from the run above by `doc/characteristics.py`, and from `make datasheet` for noise, line and load regulation and area), the curves, the behavioural model and application notes. Its curves are drawn by `make plots` (`doc/plots.py`). VREF against temperature on the 0.6 V range at each corner (drift bench, extracted core):
 
 ![VREF against temperature](doc/vref_temperature.png)
-
-Start-up from a 1 us supply ramp at tt (startup bench, extracted core):
-
-![Start-up at tt](doc/startup.png)
-
-Both plots are made by `make plots` (`doc/plots.py`), which runs the benches through `signoff sim`.
 
 ## Model
 
@@ -149,7 +146,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 20.4 minutes on 8 cores.
+`make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 27.8 minutes on 8 cores.
 
 ### Tools
 
@@ -175,7 +172,8 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `measure/` | the phase-margin measurement of the loop benches, the operating-point seeding of the AC and DC benches, the model's fit and comparison, and the noise record |
 | `signoff/` | the sign-off configurations, the locked limits copied from the lock, and the pending list |
 | `crossings/` | the configuration and runner of the crossing runs, outside CI |
-| `doc/` | the design review table, the design notes, the model, the crossing record and the curves |
-| `tests/` | unit tests, with the inputs that the project wrote in `tests/cases/` and the planted layout fault in `tests/faults/` |
+| `datasheet/` | the configurations and runner of the datasheet's own benches, outside CI |
+| `doc/` | the datasheet with its generated tables and curves, the model, the design review table, the design notes and the crossing record |
+| `tests/` | unit tests, with the inputs that the project wrote in `tests/cases/` and the planted faults in `tests/faults/` |
 
 The sizing follows P. G. A. Jespers, "Systematic Design of Analog CMOS Circuits with Lookup Tables", sections 1.2 and 1.3. The lookup tables are built by `make` and never committed.
