@@ -67,7 +67,7 @@ The distance of LU.b is Euclidean, and every part of the N+ area must be in reac
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 96311e9, on 2026-12-25, with 8 cores, which took 27.8 minutes (single ngspice runs of the datasheet benches, outside CI, shared the machine during it). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF PASS: every row was met, and the three planted circuit faults were caught. `signoff/pending` holds no row.
+Figures from one run of `.ci/run` on a clean clone of commit 96311e9, on 2026-12-25, with 8 cores, which took 27.8 minutes (single ngspice runs of the datasheet benches, outside CI, shared the machine during it). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF PASS: every row was met, and the three planted circuit faults were caught. A second clean-clone run, of commit 6e8ac45 (the datasheet and the datasheet's own benches added, nothing that CI simulates changed), ended SIGNOFF PASS on both configurations with the same table, in 24.4 minutes on an otherwise idle machine. `signoff/pending` holds no row.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -146,7 +146,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 27.8 minutes on 8 cores.
+`make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the runs above took 27.8 and 24.4 minutes on 8 cores.
 
 ### Tools
 
