@@ -12,26 +12,34 @@ class LoopDataError(RuntimeError):
     pass
 
 
-def read_loop(path):
-    """Frequency and complex loop gain from a wrdata file with the columns frequency, real, imaginary."""
+def read_wrdata(path, error, about, content):
+    """Rows of frequency and two more columns from a wrdata file, with an optional header line.
+
+    about names what the file holds, content its three columns, both for the messages of error."""
     path = Path(path)
     if not path.is_file():
-        raise LoopDataError(f"{path}: no loop-gain data (the bench writes it with wrdata)")
+        raise error(f"{path}: no {about} (the bench writes it with wrdata)")
     rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or not _is_number(words[0]):
             if number == 1 and words:
                 continue
-            raise LoopDataError(f"{path}:{number}: cannot read '{line.strip()}'")
+            raise error(f"{path}:{number}: cannot read '{line.strip()}'")
         if len(words) != 3 or not all(map(_is_number, words)):
-            raise LoopDataError(f"{path}:{number}: expected frequency, real and imaginary, got '{line.strip()}'")
+            raise error(f"{path}:{number}: expected {content}, got '{line.strip()}'")
         rows.append([float(word) for word in words])
     if len(rows) < 3:
-        raise LoopDataError(f"{path}: {len(rows)} points are too few for a loop gain")
+        raise error(f"{path}: {len(rows)} points are too few for {about}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise LoopDataError(f"{path}: frequencies must rise and every value must be finite")
+        raise error(f"{path}: frequencies must rise and every value must be finite")
+    return data
+
+
+def read_loop(path):
+    """Frequency and complex loop gain from a wrdata file with the columns frequency, real, imaginary."""
+    data = read_wrdata(path, LoopDataError, "loop-gain data", "frequency, real and imaginary")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
 
 

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.loop import read_wrdata
+
 SPECTRA = {"noise_low.txt": "range06", "noise_high.txt": "range09"}
 
 # peak-to-peak over rms for gaussian noise, exceeded 0.1% of the time
@@ -19,33 +21,12 @@ class NoiseDataError(RuntimeError):
 
 def read_spectrum(path):
     """Frequency, output noise density and one resistor's contribution, in V/rtHz."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseDataError(f"{path}: no noise spectrum (the bench writes it with wrdata)")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if number == 1 and words and not _is_number(words[0]):
-            continue
-        if len(words) != 3 or not all(map(_is_number, words)):
-            raise NoiseDataError(f"{path}:{number}: expected frequency, total and resistor density, got '{line.strip()}'")
-        rows.append([float(word) for word in words])
-    if len(rows) < 3:
-        raise NoiseDataError(f"{path}: {len(rows)} points are too few for a spectrum")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(data[:, 0] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise NoiseDataError(f"{path}: frequencies must be positive and rise, and every value must be finite")
+    data = read_wrdata(path, NoiseDataError, "noise spectrum", "frequency, total and resistor density")
+    if np.any(data[:, 0] <= 0):
+        raise NoiseDataError(f"{path}: frequencies must be positive")
     if np.any(data[:, 1] <= 0) or np.any(data[:, 2] < 0):
         raise NoiseDataError(f"{path}: a noise density is negative or zero")
     return data[:, 0], data[:, 1], data[:, 2]
-
-
-def _is_number(word):
-    try:
-        float(word)
-    except ValueError:
-        return False
-    return True
 
 
 def density_at(frequency, density, at):
