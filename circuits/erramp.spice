@@ -33,26 +33,28 @@ xmfb_5 fb bias mfb_4 avss sg13_hv_nmos w=13.7u l=10u ng=2 as=4.658p ad=4.658p ps
 xmcna o1 vcn fa avss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmcnb db vcn fb avss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* wide-swing cascode mirror load
-xmla_1 mla_1 db avdd avdd sg13_hv_pmos w=10.1u l=10u ng=2 as=3.434p ad=3.434p ps=20.88u pd=20.88u
-xmla_2 sla db mla_1 avdd sg13_hv_pmos w=10.1u l=10u ng=2 as=3.434p ad=3.434p ps=20.88u pd=20.88u
-xmlb_1 mlb_1 db avdd avdd sg13_hv_pmos w=10.1u l=10u ng=2 as=3.434p ad=3.434p ps=20.88u pd=20.88u
-xmlb_2 slb db mlb_1 avdd sg13_hv_pmos w=10.1u l=10u ng=2 as=3.434p ad=3.434p ps=20.88u pd=20.88u
+* wide-swing cascode mirror load, moderate inversion so that the second stage can match its vsg
+xmla_1 mla_1 db avdd avdd sg13_hv_pmos w=29.4u l=10u ng=3 as=9.996p ad=9.996p ps=60.84u pd=60.84u
+xmla_2 sla db mla_1 avdd sg13_hv_pmos w=29.4u l=10u ng=3 as=9.996p ad=9.996p ps=60.84u pd=60.84u
+xmlb_1 mlb_1 db avdd avdd sg13_hv_pmos w=29.4u l=10u ng=3 as=9.996p ad=9.996p ps=60.84u pd=60.84u
+xmlb_2 slb db mlb_1 avdd sg13_hv_pmos w=29.4u l=10u ng=3 as=9.996p ad=9.996p ps=60.84u pd=60.84u
 xmcpa o1 vbp2 sla avdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmcpb db vbp2 slb avdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * second stage, source at avdd and cascoded sink
-xmout vamp o1 avdd avdd sg13_hv_pmos w=57.9u l=4.5u ng=6 as=19.69p ad=19.69p ps=116.5u pd=116.5u
+* 10 uA, because its gm is what holds vg to avdd above the loop bandwidth. sized to the loads' vsg, so o1 sits
+* at db and the two nmos cascodes see one drain voltage: at 0.4 v apart, the o1 cascode's impact ionization
+* current moved with avdd and set the dc supply rejection at ff
+xmout vamp o1 avdd avdd sg13_hv_pmos w=63.7u l=4.5u ng=7 as=21.658p ad=21.658p ps=132.16u pd=132.16u
 xmskc vamp vcn nsk avss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmsk nsk bias avss avss sg13_hv_nmos w=2.75u l=10u ng=1 as=0.935p ad=0.935p ps=6.18u pd=6.18u
+xmsk nsk bias avss avss sg13_hv_nmos w=13.7u l=10u ng=2 as=4.658p ad=4.658p ps=28.08u pd=28.08u
 
 * start-up hold
-* holdb low clamps o1 one diode drop below avdd, where the output device is just off. clamped to avdd,
-* o1 had to slew 0.8 v down through the miller capacitor after release while the sink pulled vg down,
-* and vref overshot to twice its final value.
-xmhold o1 holdb nhc avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* narrow diode, because 2/4.5 um let the extracted core overshoot 5.6% on some dice at ss_3v0_m40c
-xmhc nhc nhc avdd avdd sg13_hv_pmos w=0.5u l=4.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* holdb low ties o1 to the mirror's gate, where the output device carries its own bias current, so vg neither
+* runs away under the kick nor has to be slewed back at release. a diode clamp one vt below avdd left the output
+* device off while the start-up pulled vb down, vg fell through its final value at release and vref overshot
+* 7% at ff, 3.6 v and -40 c
+xmhold o1 holdb db avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * miller capacitor with zero-nulling resistor
 xcc ncc o1 cap_cmim w=52.95u l=52.95u

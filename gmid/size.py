@@ -13,7 +13,7 @@ import math
 import sys
 from dataclasses import dataclass, field
 
-from gmid.lookup import RangeError, load, lookup
+from gmid.lookup import RangeError, load, lookup, lookup_vgs
 
 # design inputs
 
@@ -21,6 +21,7 @@ FT_RATIO = 10.0                      # fT over unity-gain frequency, quasi-stati
 SECOND_POLE_RATIO = 2.5              # output pole over fu, 60 degrees with room for the folding pole
 PLATEAU_FRACTION = 0.9               # stay below the weak-inversion gm/ID peak, where ID/W is ill-defined
 SOURCE_GM_ID = 5.0                   # current sources in strong inversion, about 0.4 V overdrive
+LOAD_GM_ID = 8.0                     # amplifier mirror loads, moderate inversion, so the output device can match their VSG
 AVT = {"nmos": 7.0, "pmos": 4.5}     # mV um, kit mismatch of the hv devices
 GRID = 0.05                          # um, drawn size grid
 MAX_FINGER = 10.0                    # um, hv model card range of W per finger and of L
@@ -36,7 +37,9 @@ ERRAMP_PAIR_CURRENT = 1e-6
 ERRAMP_SINK_CURRENT = 2e-6
 ERRAMP_LOAD_CURRENT = 1e-6
 ERRAMP_BIAS_CURRENT = 1e-6
-ERRAMP_OUT_CURRENT = 2e-6
+# the second stage's gm is what holds vg to avdd above the core loop's bandwidth
+ERRAMP_OUT_CURRENT = 10e-6
+ERRAMP_OUT_LENGTH = 4.5
 
 BUFFER_FU = 1e6
 BUFFER_LOAD_CAPACITANCE = 5e-12
@@ -152,8 +155,8 @@ def pair(block, names, current, fu, budget):
     return device
 
 
-def current_source(block, names, kind, current, gm_pair, budget, share, bias, role):
-    """Shortest L at SOURCE_GM_ID whose referred sigma fits its share.
+def current_source(block, names, kind, current, gm_pair, budget, share, bias, role, gm_id=SOURCE_GM_ID):
+    """Shortest L at gm_id whose referred sigma fits its share.
 
     At fixed gm/ID the device's W follows from ID/W, and its sigma referred to
     the input falls as its gate area grows with L, so L is walked up the table
@@ -161,7 +164,7 @@ def current_source(block, names, kind, current, gm_pair, budget, share, bias, ro
     """
     table = load(kind)
     target = budget * math.sqrt(share / 2)
-    gm = SOURCE_GM_ID * current
+    gm = gm_id * current
     longest = float(table.axes["L"][-1])
     steps = [(float(length), 1) for length in table.axes["L"]]
     steps += [(longest, units) for units in range(2, MAX_UNITS + 1)]
@@ -169,7 +172,7 @@ def current_source(block, names, kind, current, gm_pair, budget, share, bias, ro
     for length, units in steps:
         # ns units in series with one gate act as one device ns times as long,
         # so ID/W at a given gm/ID is the unit's over ns and the area is W ns L
-        width = units * current / lookup(kind, "ID_W", GM_ID=SOURCE_GM_ID, L=length, **bias)
+        width = units * current / lookup(kind, "ID_W", GM_ID=gm_id, L=length, **bias)
         choice = (length, units, width)
         if AVT[kind] / math.sqrt(width * units * length) * gm / gm_pair <= target:
             break
@@ -202,13 +205,13 @@ def refer(devices, gm_pair):
     return math.sqrt(sum(2 * device.referred ** 2 for device in devices))
 
 
-def folded_stage(block, pair_current, fu, budget, sink_current, load_current):
+def folded_stage(block, pair_current, fu, budget, sink_current, load_current, load_gm_id=SOURCE_GM_ID):
     """Input pair, folding sinks and mirror loads of a folded cascode."""
     entry = pair(block, ("xmina", "xminb"), pair_current, fu, budget)
     sinks = current_source(block, ("xmfa", "xmfb"), "nmos", sink_current, entry.gm,
                            budget, SHARES["sink"], SINK_BIAS, "sink")
     loads = current_source(block, ("xmla", "xmlb"), "pmos", load_current, entry.gm,
-                           budget, SHARES["load"], LOAD_BIAS, "load")
+                           budget, SHARES["load"], LOAD_BIAS, "load", gm_id=load_gm_id)
     return entry, sinks, loads
 
 
@@ -221,11 +224,25 @@ def output_stage(block, name, kind, current, fu, bias, gm_min, role):
     return device
 
 
+def matched_output(block, name, kind, current, length, reference, bias, role):
+    """An output device whose VGS equals the reference's at their own currents.
+
+    The folded first stage's output then sits at the mirror's gate voltage, so the
+    two cascodes below it see the same drain voltage.
+    """
+    vgs = lookup_vgs(kind, ID_W=reference.units * reference.current / reference.width,
+                     L=reference.length, **reference.bias)
+    width = current / lookup(kind, "ID_W", VGS=vgs, L=length, **bias)
+    device = Device(block, (name,), kind, current, snap(width), snap(length), bias, role)
+    device.evaluate()
+    return device
+
+
 def erramp():
     entry, sinks, loads = folded_stage("erramp", ERRAMP_PAIR_CURRENT, ERRAMP_FU, ERRAMP_SIGMA,
-                                       ERRAMP_SINK_CURRENT, ERRAMP_LOAD_CURRENT)
-    output = output_stage("erramp", "xmout", "pmos", ERRAMP_OUT_CURRENT, ERRAMP_FU, OUT_BIAS,
-                          lambda stage_fu: 2 * math.pi * stage_fu * ERRAMP_LOAD, "second stage")
+                                       ERRAMP_SINK_CURRENT, ERRAMP_LOAD_CURRENT, LOAD_GM_ID)
+    output = matched_output("erramp", "xmout", "pmos", ERRAMP_OUT_CURRENT, ERRAMP_OUT_LENGTH, loads,
+                            OUT_BIAS, "second stage")
 
     # the bias node reaches every sink gate and is charged by 1 uA after start-up
     # release, so only the folding sinks, which need the area, carry the stack

@@ -514,7 +514,7 @@ def transistor_rows(sheet, devices):
 
     # mirror load, cascodes, output stage and hold switch
     loads = interleaved(erramp("xmla"), erramp("xmlb"))
-    rest = [name for base in ("xmcpa", "xmcpb", "xmout", "xmhold", "xmhc") for name in erramp(base)]
+    rest = [name for base in ("xmcpa", "xmcpb", "xmout", "xmhold") for name in erramp(base)]
     row("loads", loads + rest, "p", "avdd")
 
     # folding sinks, ABBA over their stacks, and the remaining nmos
