@@ -65,9 +65,9 @@ rules: layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bgcore.gds doc/bgcore_layout.png
 
-# schematic at the crossings of the specified ranges, outside CI, rewrites doc/crossings.rst
+# extracted core and schematics at the crossings of the specified ranges, outside CI, rewrites doc/crossings.rst
 .PHONY: crossings
-crossings:
+crossings: extract
 	$(PYTHON) crossings/run.py
 
 # noise, line and load regulation and area on the extracted core, outside CI, rewrites doc/datasheet_figures.rst

@@ -9,12 +9,15 @@ import time
 import tomllib
 from pathlib import Path
 
+SIGNOFF = "signoff/sauref.toml"
+
 BENCHES = {
     "startup": ("Start-up", [("settle_us", "settle (us)"), ("final_error_pct", "final error (%)"),
-                             ("range06_settle_us", "0.6 V settle (us)"), ("range09_settle_us", "0.9 V settle (us)")]),
+                             ("overshoot_pct", "overshoot (%)"), ("range06_settle_us", "0.6 V settle (us)"),
+                             ("range09_settle_us", "0.9 V settle (us)")]),
     "drift": ("Drift", [("box_ppm", "box drift (ppm/C)"), ("vref_cold_v", "VREF at -40 C (V)"),
                         ("vref_hot_v", "VREF at 85 C (V)"), ("core_least_ua", "least core current (uA)")]),
-    "buffer_loop": ("Buffer loop", [("phase_margin_deg", "phase margin (deg)")]),
+    "buffer_loop": ("Buffer loop", [("phase_margin_deg", "phase margin (deg)"), ("core_ua", "core current (uA)")]),
     "range_step": ("Range step", [("settle_us", "settle (us)"), ("up_settle_us", "up (us)"),
                                   ("down_settle_us", "down (us)"), ("final_up", "VREF high (V)"),
                                   ("final_down", "VREF low (V)")]),
@@ -23,8 +26,154 @@ BENCHES = {
                              ("late_range06", "0.6 V, vdl late")]),
 }
 
+# netlists and solver options that the crossings must share with the sign-off
+SHARED = ("library", "cell", "spice")
+
 RESULT = re.compile(r"^(\w+) (\S+): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
+NETLISTS = re.compile(r"^Not a sign-off\. (.*?); runs in ")
+
+
+class CrossingsError(Exception):
+    pass
+
+
+def read_config(path, root=Path(".")):
+    """A configuration with its included files, each row marked as a locked limit or a project row."""
+    path = Path(root) / path
+    if not path.is_file():
+        raise CrossingsError(f"{path}: no such configuration")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CrossingsError(f"{path}: {error}") from error
+
+    included = config.pop("include", [])
+    for row in config.get("spec", []):
+        row["source"] = "project row"
+    for name in [included] if isinstance(included, str) else included:
+        extra = read_config(name, root)
+        for row in extra.get("spec", []):
+            row["source"] = "locked limit"
+        for key, value in extra.items():
+            if isinstance(value, list) and isinstance(config.get(key, []), list):
+                config[key] = value + config.get(key, [])
+            elif key in config and config[key] != value:
+                raise CrossingsError(f"{path}: {name} sets {key} otherwise")
+            else:
+                config[key] = value
+    return config
+
+
+def check_netlists(crossings, signoff):
+    """Stop unless the crossings simulate the same netlists, with the same options and benches, as the sign-off."""
+    for key in SHARED:
+        if crossings.get(key) != signoff.get(key):
+            raise CrossingsError(f"crossings: [{key}] differs from the sign-off configuration's")
+    signed = {bench["name"]: bench for bench in signoff.get("bench", [])}
+    ours = {bench["name"]: bench for bench in crossings.get("bench", [])}
+    for name in BENCHES:
+        if name not in ours:
+            raise CrossingsError(f"crossings: no bench {name}")
+        if name in signed and ours[name] != signed[name]:
+            raise CrossingsError(f"crossings: bench {name} differs from the sign-off configuration's")
+
+
+def derive_rows(signoff, benches=BENCHES):
+    """The sign-off rows on the benches' figures as held at a crossing, and those left out with the reason."""
+    typical = {corner["name"] for corner in signoff.get("corner", []) if corner.get("process") == "tt"}
+    held, left_out = [], []
+    for row in signoff.get("spec", []):
+        if row["figure"].split(".")[0] not in benches:
+            continue
+        if row.get("stretch"):
+            left_out.append((row, "a stretch row, which gates nothing"))
+            continue
+        if "statistic" in row:
+            left_out.append((row, f"bounds the {row['statistic']} of its mismatch samples"))
+            continue
+        if row.get("corners") and set(row["corners"]) <= typical:
+            left_out.append((row, "set at the typical corner only"))
+            continue
+
+        changes = []
+        if row.get("samples"):
+            changes.append(f"the nominal die rather than {row['samples']} mismatch samples")
+        if row.get("at"):
+            conditions = words(f"{name} {value}" for name, value in row["at"].items())
+            changes.append(f"the crossing's own conditions rather than {conditions}")
+        if row.get("corners"):
+            changes.append(f"every crossing of its bench rather than {words(row['corners'])}")
+        kept = {key: row[key] for key in ("name", "figure", "min", "max", "unit", "about", "source") if key in row}
+        held.append(kept | {"held": words(changes) if changes else "as signed off"})
+    return held, left_out
+
+
+def merge_rows(held, own, signoff):
+    """The derived rows followed by the crossings' own, each row once."""
+    signed = {row["name"]: row for row in signoff.get("spec", [])}
+    names = {row["name"] for row in held}
+    rows = list(held)
+    for row in own:
+        twin = signed.get(row["name"])
+        if twin and (twin["figure"], twin.get("min"), twin.get("max")) != (row["figure"], row.get("min"), row.get("max")):
+            raise CrossingsError(f"crossings: row {row['name']} differs from the sign-off row of that name")
+        if row["name"] not in names:
+            rows.append(row | {"source": "crossings row", "held": "crossings only"})
+    return rows
+
+
+def bench_corners(rows, corners):
+    """The crossings that each bench runs at, from the corner lists of the crossings' own rows."""
+    runs = {bench: [] for bench in BENCHES}
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench not in runs:
+            raise CrossingsError(f"crossings: row {row['name']} is on {bench}, which is no crossings bench")
+        for name in row.get("corners", corners):
+            if name not in corners:
+                raise CrossingsError(f"crossings: row {row['name']} names no crossing {name}")
+            if name not in runs[bench]:
+                runs[bench].append(name)
+    if idle := [bench for bench in runs if not runs[bench]]:
+        raise CrossingsError(f"crossings: no row runs {', '.join(idle)}")
+    for bench in runs:
+        runs[bench].sort(key=list(corners).index)
+    return runs
+
+
+def read_output(output, corners):
+    """Figures and failures of each bench at each crossing, from what signoff sim printed."""
+    figures, failures = {}, {}
+    for line in output.split("\n"):
+        match = RESULT.match(line.strip())
+        if not match or match.group(1) not in BENCHES or match.group(2) not in corners:
+            continue
+        key, said = (match.group(1), match.group(2)), match.group(3)
+        pairs = PAIR.findall(said)
+        if pairs and len(pairs) == len(said.split(", ")):
+            figures[key] = {name: float(value) for name, value in pairs}
+        else:
+            failures[key] = said.split("; see ")[0]
+    return figures, failures
+
+
+def schematic_cells(output, config):
+    """The cells that signoff sim says it simulated as schematic, checked against the configured extractions."""
+    found = [NETLISTS.match(line.strip()) for line in output.split("\n")]
+    found = [match.group(1) for match in found if match]
+    if len(found) != 1:
+        raise CrossingsError("signoff sim did not say once which netlists it simulated")
+    if found[0] == "Configured netlists":
+        schematic = []
+    elif found[0].startswith("Schematic of ") and " more" not in found[0]:
+        schematic = found[0].removeprefix("Schematic of ").split(", ")
+    else:
+        raise CrossingsError(f"signoff sim named its netlists in a way not read here: {found[0]}")
+    extracted = [cell["name"] for cell in config.get("cell", []) if "extracted" in cell]
+    if wrong := [name for name in extracted if name in schematic]:
+        raise CrossingsError(f"signoff sim simulated {', '.join(wrong)} as schematic although configured extracted")
+    return schematic
 
 
 def corner_text(corner):
@@ -52,7 +201,8 @@ def check_bounds(rows, locked):
         for fixed in locked:
             if fixed["figure"] == row["figure"] and not fixed.get("stretch"):
                 if (fixed.get("min"), fixed.get("max")) != (row.get("min"), row.get("max")):
-                    sys.exit(f"crossings: row {row['name']} bounds {row['figure']} unlike the locked row {fixed['name']}")
+                    raise CrossingsError(f"crossings: row {row['name']} bounds {row['figure']} "
+                                         f"unlike the locked row {fixed['name']}")
 
 
 def list_table(title, header, rows, widths=None):
@@ -70,6 +220,11 @@ def number(value):
     return f"{value:.4g}"
 
 
+def words(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
 def describe_run(root, folders=("circuits", "benches", "measure", "crossings")):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--", *folders],
@@ -79,9 +234,21 @@ def describe_run(root, folders=("circuits", "benches", "measure", "crossings")):
         return "outside a git checkout"
     if not changed:
         return f"on commit {commit}"
-    folders = [f"``{name}``" for name in changed]
-    listed = folders[0] if len(folders) == 1 else ", ".join(folders[:-1]) + " and " + folders[-1]
-    return f"on the working tree of commit {commit}, with uncommitted changes in {listed}"
+    return f"on the working tree of commit {commit}, with uncommitted changes in {words(f'``{name}``' for name in changed)}"
+
+
+def prepare(config_path, root=Path(".")):
+    """Read and check both configurations, and give the crossings, the rows held there and those left out."""
+    config = read_config(config_path, root)
+    signoff = read_config(SIGNOFF, root)
+    check_netlists(config, signoff)
+    check_bounds(config.get("spec", []), [row for row in signoff.get("spec", []) if row["source"] == "locked limit"])
+    held, left_out = derive_rows(signoff)
+    rows = merge_rows(held, config.get("spec", []), signoff)
+    rows.sort(key=lambda row: list(BENCHES).index(row["figure"].split(".")[0]))
+    corners = {corner["name"]: corner for corner in config["corner"]}
+    runs = bench_corners(config.get("spec", []), corners)
+    return config, corners, rows, left_out, runs
 
 
 def main(argv=None):
@@ -89,17 +256,17 @@ def main(argv=None):
     parser.add_argument("--config", default="crossings/crossings.toml")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
 
     root = Path.cwd()
-    config = tomllib.loads(Path(args.config).read_text())
-    locked = tomllib.loads(Path("signoff/sauref.limits.toml").read_text())["spec"]
-    corners = {corner["name"]: corner for corner in config["corner"]}
-    rows = config["spec"]
-    check_bounds(rows, locked)
+    try:
+        config, corners, rows, left_out, runs = prepare(args.config)
+    except CrossingsError as error:
+        print(error, file=sys.stderr)
+        return 2
 
-    # run every bench at the corners of its rows
+    # run every bench at the crossings of its rows
     command = ["signoff", "sim", args.config, *BENCHES, "-j", str(args.jobs), "--samples", "0", "--out", args.out]
     started = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True)
@@ -109,27 +276,13 @@ def main(argv=None):
     (Path(args.out) / "sim.log").write_text(output)
     sys.stdout.write(output)
 
-    figures, failures = {}, {}
-    for line in output.split("\n"):
-        match = RESULT.match(line.strip())
-        if not match or match.group(1) not in BENCHES or match.group(2) not in corners:
-            continue
-        key, said = (match.group(1), match.group(2)), match.group(3)
-        pairs = PAIR.findall(said)
-        if pairs and len(pairs) == len(said.split(", ")):
-            figures[key] = {name: float(value) for name, value in pairs}
-        else:
-            failures[key] = said.split("; see ")[0]
-
-    # which corners each bench ran at
-    runs = {bench: [] for bench in BENCHES}
-    for row in rows:
-        bench = row["figure"].split(".")[0]
-        for name in row.get("corners", corners):
-            if name not in runs[bench]:
-                runs[bench].append(name)
-    for bench in runs:
-        runs[bench].sort(key=list(corners).index)
+    figures, failures = read_output(output, corners)
+    try:
+        schematic = schematic_cells(output, config)
+    except CrossingsError as error:
+        print(error, file=sys.stderr)
+        return 2
+    extracted = [name for name in config["library"]["cells"] if name not in schematic]
 
     # verdicts
     misses = []
@@ -139,45 +292,65 @@ def main(argv=None):
             value = figures.get((bench, name), {}).get(figure)
             if value is None:
                 reason = failures.get((bench, name), "the run printed no such figure")
-                misses.append(f"{row['about']} ({row['name']}) has no figure at {name} ({reason}).")
+                misses.append(f"{row['name']} ({row['figure']}) has no figure at {name} ({reason}).")
             elif not holds(row, value):
-                misses.append(f"{row['about']} ({row['name']}) is {number(value)} at {name}, against {bound_text(row)}.")
+                misses.append(f"{row['name']} ({row['figure']}) is {number(value)} at {name}, against {bound_text(row)}.")
 
     date = datetime.date.today().isoformat()
-    shown = " ".join(["signoff", "sim", args.config, *BENCHES, "-j", str(args.jobs), "--samples", "0", "--out", args.out])
+    shown = " ".join(command)
+    if extracted and schematic:
+        netlists = (f"The figures below come from the extracted netlist of {words(extracted)} and from the schematics "
+                    f"of {words(schematic)}.")
+    elif extracted:
+        netlists = f"The figures below come from the extracted netlists of {words(extracted)}."
+    else:
+        netlists = f"The figures below come from the schematics of {words(schematic)}."
     text = ["Crossings", "=========", "",
             "The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones "
             "with fast passives at the high supply and hot. The specification's ranges also allow the crossings "
             "below, where a block can stop working although every locked corner passes. Each block's shortest "
-            "bench is run once at each crossing, outside CI, and held to the bound of the locked or project row "
-            "on the same figure. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl "
+            "bench is run once at each crossing, outside CI, and held to every locked and project row on its "
+            "figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl "
             "absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up "
             "on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached "
             "3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, "
             "supply and passives.", "",
-            f"The figures below come from the schematic of every block, the drawn core included, and were written by ``make crossings`` "
+            f"{netlists} The cells, benches and solver options (``{config['spice']['options']}``) are those of the "
+            f"sign-off configuration, which is checked before the run. This file was written by ``make crossings`` "
             f"on {date}, {describe_run(root)}, in {minutes:.1f} minutes. That target runs ``{shown}`` "
-            f"and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code {done.returncode}.", "",
+            f"and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code "
+            f"{done.returncode}.", "",
             "Corners", "-------", "",
             "Passives are the corner of the resistors, capacitors and HBTs together, and typ means the kit's "
             "typical models. In the MOS skews, sf is slow NMOS with fast PMOS. Only range_step and powerup run at the "
-            "skews, and those at 3.6 V with vdl at 1.08 V are the level shifter's hard case.", ""]
+            "skews, and those at 3.6 V with vdl at 1.08 V are the level shifter's hard case. ss_3v0_m40c is the "
+            "locked slow corner itself, run beside its crossings.", ""]
     text += list_table("Crossings", ["Corner", "MOS", "avdd (V)", "Temperature (C)", "Passives", "vdl (V)",
                                      "Benches"],
                        [corner_text(corner) + [", ".join(bench for bench in runs if name in runs[bench])]
                         for name, corner in corners.items()])
 
-    text += ["Bounds", "------", ""]
-    fixed = {row["figure"] for row in locked if not row.get("stretch")}
-    text += list_table("Bounds", ["Row", "Figure", "Bound", "Held by"],
-                       [[row["about"], f"``{row['figure']}``", bound_text(row),
-                         "locked limit" if row["figure"] in fixed else "project row"] for row in rows])
+    text += ["Bounds", "------", "",
+             "Every row of the sign-off configuration on a figure of these benches is held at every crossing where "
+             "its bench runs. Mismatch samples, ``at`` conditions and a row's own corner list do not apply at a "
+             "crossing, so such a row is held on the nominal die at the crossing's own conditions, as the last "
+             "column says. The power-up rows belong to the crossings alone.", ""]
+    text += list_table("Bounds", ["Row", "Figure", "Bound", "From", "At the crossings"],
+                       [[row["name"], f"``{row['figure']}``", bound_text(row), row["source"], row["held"]]
+                        for row in rows])
+    if left_out:
+        text += ["These sign-off rows on the same benches are not held at the crossings:", ""]
+        text += [f"- {row['name']} (``{row['figure']}``, {bound_text(row)}), {reason}." for row, reason in left_out]
+        text += [""]
 
     text += ["Results", "-------", "",
              "A figure is met when it lies within every bound on it. A run that failed is marked so, and its log is "
              f"kept under ``{args.out}/spec``.", ""]
     for bench, (title, columns) in BENCHES.items():
         bench_rows = [row for row in rows if row["figure"].startswith(bench + ".")]
+        shown_figures = [key for key, _ in columns]
+        columns = columns + [(figure, figure) for figure in dict.fromkeys(row["figure"].split(".")[1] for row in bench_rows)
+                             if figure not in shown_figures]
         table = []
         for name in runs[bench]:
             values = figures.get((bench, name))
