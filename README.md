@@ -113,7 +113,7 @@ Figures from one run of `.ci/run` on a clean clone of commit 96311e9, on 2026-12
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
 | LU.b and wide-metal spacing, the project's own script (`make rules`, in the same CI run) | 0 violations of each rule |
 
-A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` on the schematic, run at commit 8b54213, the circuits of the run above. Every bound was met there.
+A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` at commit b2f4b40, the circuits of the run above, with the core from its extraction and the other blocks as schematic. Each bench there is held to every locked and project row on its figures. The start-up overshoot misses its 5% row at three cold crossings (5.97% at ss_bcs_3v0_m40c, 6.24% at ff_3v0_m40c and 5.95% at ff_3v6_m40c), and every other bound was met.
 
 ## Planted faults
 
