@@ -225,7 +225,7 @@ def words(names):
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def describe_run(root, folders=("circuits", "benches", "measure", "crossings")):
+def describe_run(root, folders=("circuits", "benches", "measure", "crossings", "layout", "signoff")):
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--", *folders],
                              cwd=root, capture_output=True, text=True).stdout.split("\n")
