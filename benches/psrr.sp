@@ -1,12 +1,14 @@
-sauref dc supply rejection at vref, one chain on each range
+sauref supply rejection at vref, dc and from 1 Hz to 10 MHz, one chain on each range
 .include ../circuits/sauref.spice
 
-vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vsup avdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
 xlow avdd 0 vdl 0 vreflow sauref
 rloadlow vreflow 0 100k
+cloadlow vreflow 0 5p
 xhigh avdd 0 vdl vdl vrefhigh sauref
 rloadhigh vrefhigh 0 100k
+cloadhigh vrefhigh 0 5p
 
 * core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
 * devices are renumbered in its extraction
@@ -31,5 +33,23 @@ echo "range06_db = $&rejection_low"
 echo "range09_db = $&rejection_high"
 echo "dc_db = $&worst"
 echo "core_ua = $&core"
+
+* least rejection over the band, with the frequency where it falls
+ac dec 20 1 10meg
+let band_low = -db(v(vreflow))
+let band_high = -db(v(vrefhigh))
+let least_low = vecmin(band_low)
+let least_high = vecmin(band_high)
+let least = min(least_low, least_high)
+let hertz = real(frequency)
+let where_low = vecmax(hertz*(band_low le least_low))/1e3
+let where_high = vecmax(hertz*(band_high le least_high))/1e3
+echo "range06_band_db = $&least_low"
+echo "range09_band_db = $&least_high"
+echo "range06_band_khz = $&where_low"
+echo "range09_band_khz = $&where_high"
+echo "band_db = $&least"
+set wr_singlescale
+wrdata psrr_band.txt band_low band_high
 .endc
 .end

@@ -37,9 +37,9 @@ There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 | Block | Ports | Content |
 |---|---|---|
 | bandgap | avdd avss vg va vb iref ibias iamp | Q1 and Q2 at 1:8 in a 3 by 3 array of sites of 36 npn13G2 each, R0 of 2 and each R1 of 16.5 rppd units (2/92 um, 16 in series and a parallel pair), cascoded 16/16 um PMOS legs on vg for the two branches, iref (15.16/16 um), the buffer bias (ibias, 2 uA) and the amplifier bias (iamp, 1 uA), and a 1.9 pF hold capacitor from vg to avdd |
-| erramp | avdd avss inp inn vamp bias holdb | folded-cascode first stage with a PMOS pair whose well is tied to its common source, PMOS common-source second stage from avdd with a cascoded sink, Miller capacitor with a nulling resistor; holdb low clamps the second stage's gate one diode drop below avdd, where it is just off |
+| erramp | avdd avss inp inn vamp bias holdb | folded-cascode first stage with a PMOS pair whose well is tied to its common source, PMOS common-source second stage of 10 uA from avdd with a cascoded sink, sized to the mirror loads' gate voltage, Miller capacitor with a nulling resistor; holdb low ties the second stage's gate to the mirror's gate, where it carries its own bias current |
 | bgcore | avdd avss vamp vg va vb iref ibias holdb | bandgap and erramp, the drawn core |
-| startup | avdd avss vg va vb holdb | pinched pull-up of 0.35 uA into a kick node that fourteen replicas of a Q1 unit pull down once the core HBTs conduct; while the kick is on it pulls vg down through a long NMOS, pulls vb below va and holds the amplifier's second stage off |
+| startup | avdd avss vg va vb holdb | pinched pull-up of 0.35 uA into a kick node that fourteen replicas of a Q1 unit pull down once the core HBTs conduct; while the kick is on it pulls vg down through two long NMOS units in series and holds the amplifier's second stage at its bias |
 | rangenet | avdd avss vdl range iref vtap | 15 rppd units with taps at 10 and 15 units, two hv transmission gates, an lv input inverter on vdl and an hv latch whose couplers set its power-up state, and a 2.4 pF filter capacitor at vtap |
 | buffer | avdd avss inp fb out ibias | folded cascode with a PMOS pair, wide-swing PMOS cascode load, NMOS source follower, compensation capacitor from the follower gate to avss |
 
