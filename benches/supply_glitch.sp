@@ -1,9 +1,13 @@
-sauref supply glitch, 100 mV square wave at 20 MHz with 1 ns edges on avdd, one chain on each range
+sauref supply glitch, 100 mV square wave at 20 MHz with 1 ns edges on avdd from the settled state, one chain on each range
 .include ../circuits/sauref.spice
 
-* the supply ramps to 50 mV below vdd, and from 30 us the square wave moves it between 50 mV below and above
-vsup sup glitch pwl(0 0 1u {vdd-0.05})
-vglitch glitch 0 pulse(0 0.1 30u 1n 1n 24n 50n)
+* measure.settled powers the chains up with settled = 0, where the supply ramps from zero and the square
+* is held off for a second. This run (settled = 1) starts at 50 mV below vdd, and from 2 us to 22 us the
+* square moves the supply between 50 mV below and above.
+vsup sup glitch pwl(0 {settled*(vdd-0.05)} 1u {vdd-0.05})
+vglitch glitch 0 pulse(0 0.1 {2e-6 + 1 - settled} 1n 1n 24n 50n)
+* KLU refuses a .nodeset on a node that only voltage sources touch, so the node between them gets a load
+rglitch glitch 0 1k
 rsuplow sup avddlow 10
 rsuphigh sup avddhigh 10
 vdlsrc vdl 0 {vdl}
@@ -19,20 +23,66 @@ cloadhigh vrefhigh 0 5p
 * devices are renumbered in its extraction
 .control
 set num_threads=1
-save v(vreflow) v(vrefhigh) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-tran 0.5n 34u 26u
-meas tran quiet_low avg v(vreflow) from=28u to=30u
-meas tran quiet_high avg v(vrefhigh) from=28u to=30u
-meas tran core_low avg @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=28u to=30u
+save v(vreflow) v(vrefhigh) v(glitch) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+* the rectified shift grows with the maximum step (tt, 0.9 V range, first 4 us of the square: peak
+* 3.158 mV at 0.25 ns, 3.173 mV at 0.5 ns, 3.208 mV at 1 ns, 3.307 mV at 5 ns), and 1 ns keeps a run
+* under 10 minutes; the pulse's breakpoints keep the steps inside each edge under 0.5 ns
+tran 0.5n 22u 0 1n
+
+* quiet state against the end of the power-up
+meas tran quiet_low avg v(vreflow) from=1u to=2u
+meas tran quiet_high avg v(vrefhigh) from=1u to=2u
+meas tran core_low avg @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=1u to=2u
+let start_low = 1000*abs(v(vreflow)[0] - settled_low)
+let start_high = 1000*abs(v(vrefhigh)[0] - settled_high)
+let state_low = 1000*abs(quiet_low - settled_low)
+let state_high = 1000*abs(quiet_high - settled_high)
+let state_core = 100*abs(core_low/settled_core - 1)
+
+* edges resolved: every edge has points inside it, and no step into or out of one is long
+let last = length(time) - 1
+let before = last - 1
+let inside = (v(glitch) gt 0.001)*(v(glitch) lt 0.099)
+let step = time[1,$&last] - time[0,$&before]
+let edge_step = 1e9*vecmax(step*(inside[1,$&last] + inside[0,$&before] gt 0))
+let entries = inside[1,$&last]*(1 - inside[0,$&before])
+let edges = length(entries)*mean(entries)
+
+* peak against the quiet state, and the mean over the last 10 us of the square against it
+meas tran square_low avg v(vreflow) from=12u to=22u
+meas tran square_high avg v(vrefhigh) from=12u to=22u
 let deviation_low = 1000*vecmax(abs(v(vreflow) - quiet_low))
 let deviation_high = 1000*vecmax(abs(v(vrefhigh) - quiet_high))
 let worst = max(deviation_low, deviation_high)
+let shift_low = 1000*(square_low - quiet_low)
+let shift_high = 1000*(square_high - quiet_high)
+let shift = shift_low
+if abs(shift_high) > abs(shift_low)
+  let shift = shift_high
+end
 let core = 1e6*16/5.5*abs(core_low)
 set wr_singlescale
 wrdata supply_glitch_wave.txt v(vreflow) v(vrefhigh)
-echo "range06_peak_mv = $&deviation_low"
-echo "range09_peak_mv = $&deviation_high"
-echo "vref_peak_mv = $&worst"
-echo "core_ua = $&core"
+
+let started = (max(max(start_low, start_high), max(state_low, state_high)) lt 0.1)*(state_core lt 0.1)
+let resolved = (edge_step lt 0.5)*(edges gt 799.5)
+echo "start_mv = $&start_low $&start_high, state_mv = $&state_low $&state_high, state_core_pct = $&state_core"
+echo "edge_step_ns = $&edge_step"
+echo "edges = $&edges"
+if started
+  if resolved
+    echo "range06_peak_mv = $&deviation_low"
+    echo "range09_peak_mv = $&deviation_high"
+    echo "vref_peak_mv = $&worst"
+    echo "range06_shift_mv = $&shift_low"
+    echo "range09_shift_mv = $&shift_high"
+    echo "shift_mv = $&shift"
+    echo "core_ua = $&core"
+  else
+    echo "error: the square's edges are not resolved"
+  end
+else
+  echo "error: the run does not start from the powered-up state"
+end
 .endc
 .end

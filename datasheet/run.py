@@ -177,7 +177,7 @@ def main(argv=None):
     (Path(args.out) / "sim.log").write_text(output)
     figures, failures = parse_sim(output, corners)
 
-    # the power-up transients leave a raw file of about 300 MB a run, which nothing reads afterwards
+    # the power-up transients leave a raw file of about 1 MB a run, which nothing reads afterwards
     for raw in Path(args.out).glob("spec/*/*/settle.raw"):
         raw.unlink()
     stepped = stepped_runs(Path(args.out), corners)

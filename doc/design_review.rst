@@ -23,7 +23,7 @@ First review
    * - R2
      - DC benches can converge on a false state and pass or fail at random.
      - rows that cannot be trusted
-     - Transient benches start from a 1 us supply ramp. The AC and DC benches are seeded from a settled power-up transient and print the core branch current.
+     - The AC, DC and supply-glitch benches are seeded from a settled power-up transient and print the core branch current, and the supply-glitch bench checks that it starts where the power-up ended. The other transient benches start from a 1 us supply ramp.
      - ``core_current_vref``, ``core_current_drift``, ``core_current_psrr``, ``core_current_core_loop``, ``core_current_buffer_loop``, ``core_current_glitch``, each within 20% of the 5.5 uA nominal
    * - R3
      - Planted faults in the drawn core never reach its extraction, and a kind-models configuration cannot run LVS.

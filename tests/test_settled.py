@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from measure.settled import SettleError, last_point, split_deck
+from measure.settled import (FAILURE, SettleError, final_option, final_values, last_point, power_up_deck, seconds,
+                             seeded_deck, split_deck)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -37,3 +38,80 @@ def test_deck_without_control_fails(tmp_path):
     path.write_text("title\nr1 a 0 1k\n.end\n")
     with pytest.raises(SettleError):
         split_deck(path)
+
+
+def test_final_values_keep_device_vectors():
+    values = final_values(CASES / "settle_final_raw.txt")
+    assert values["i(@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])"] == pytest.approx(1.83562e-6)
+    assert last_point(CASES / "settle_final_raw.txt") == {"vreflow": pytest.approx(0.60068)}
+
+
+@pytest.mark.parametrize("text, value", [("40u", 40e-6), ("25u", 25e-6), ("2.5e-5", 2.5e-5), ("100ns", 100e-9)])
+def test_seconds(text, value):
+    assert seconds(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "40x", "u", "-40u", "40 us"])
+def test_seconds_refuses_other_text(text):
+    with pytest.raises(SettleError):
+        seconds(text)
+
+
+def test_final_option():
+    assert final_option("core=@n.x.m[ids]") == ("core", "@n.x.m[ids]")
+    assert final_option("low=v(vreflow)") == ("low", "v(vreflow)")
+    for text in ("v(vreflow)", "=v(vreflow)", "low=", "1low=v(a)", "low high=v(a)"):
+        with pytest.raises(SettleError):
+            final_option(text)
+
+
+def test_power_up_keeps_its_last_100_ns_at_the_usual_step():
+    deck = power_up_deck(["* deck", "r1 a 0 1k"], "gear", "40u", finals=[("low", "v(vreflow)"), ("core", "@n.x.m[ids]")])
+    lines = deck.split("\n")
+    assert ".param settled=0" in lines
+    assert "tran 20n 40u 3.99e-05 20n" in lines
+    assert "save all v(vreflow) @n.x.m[ids]" in lines
+    assert lines.index("save all v(vreflow) @n.x.m[ids]") < lines.index("tran 20n 40u 3.99e-05 20n")
+    assert not any(line.startswith("save") for line in power_up_deck(["* deck"], "gear", "25u").split("\n"))
+
+
+def test_power_up_shorter_than_its_kept_window_fails():
+    with pytest.raises(SettleError):
+        power_up_deck(["* deck"], "gear", "50n")
+
+
+def test_seeded_deck_gives_the_final_values():
+    values = final_values(CASES / "settle_final_raw.txt")
+    control = [".control", "tran 1n 1u", ".endc"]
+    finals = [("low", "v(vreflow)"), ("core", "@n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]")]
+    lines = seeded_deck(["* deck"], control, values, finals).split("\n")
+    assert ".param settled=1" in lines
+    assert ".nodeset v(vreflow)=0.60068" in lines
+    start = lines.index(".control")
+    assert lines[start + 1:start + 4] == ["let settled_low = 0.60068", "let settled_core = 1.83562e-06", "tran 1n 1u"]
+    assert lines[-2:] == [".end", ""]
+
+
+def test_seeded_deck_without_the_final_vector_fails():
+    values = final_values(CASES / "settle_final_raw.txt")
+    with pytest.raises(SettleError):
+        seeded_deck(["* deck"], [".control", ".endc"], values, [("high", "v(vrefhigh)")])
+
+
+def test_seeded_deck_without_node_voltages_fails():
+    with pytest.raises(SettleError):
+        seeded_deck(["* deck"], [".control", ".endc"], {"time": 4e-5, "i(vsup)": -1e-4})
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Note: Transient op started",
+                                  "Error: Transient op failed, timestep too small"])
+def test_failed_operating_point_is_a_failure(line):
+    assert FAILURE.search(line)
+
+
+# at ff_3v6_85c the glitch bench's seeded operating point fails gmin stepping and converges in source stepping
+@pytest.mark.parametrize("line", ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                                  "Warning: True gmin stepping failed", "Note: Source stepping completed",
+                                  "vref_peak_mv = 3.2"])
+def test_converged_operating_point_is_no_failure(line):
+    assert not FAILURE.search(line)
