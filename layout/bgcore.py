@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import sys
@@ -17,6 +18,11 @@ LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 PORTS = ["avdd", "avss", "vamp", "vg", "va", "vb", "iref", "ibias", "holdb"]
+
+# vg and vamp follow every step of avdd. A step that reaches va or vb unevenly from these nets
+# moves vref's mean, so the inputs are kept away from them and matched to each other.
+STEPPED = ["avdd", "vg", "vamp"]
+INPUTS = ["va", "vb"]
 
 WIRE = 300
 TRACK_PITCH = 800
@@ -285,7 +291,7 @@ def capacitors(sheet, devices):
     """MIM capacitors side by side. The top plate leaves upward on TopMetal1, the bottom plate downward on Metal5."""
     names = [name for name in devices if devices[name]["model"].lower() == "cap_cmim"]
     cell = sheet.begin("capacitors")
-    pins, x, height = [], 1000, 0
+    pins, x, height = [], 3600, 0
     for name in names:
         entry = devices[name]
         width, length = (round(microns(entry[key]) * 1000) for key in ("w", "l"))
@@ -300,6 +306,15 @@ def capacitors(sheet, devices):
         sheet.pad("Metal5", middle, up, 900)
         sheet.vias(middle, up, 1, 5)
         pins.append((entry["nets"][0], middle, up + 200, "above"))
+
+        # a capacitor from avdd sits in an avdd well tied to its top plate, so that its bottom plate (vg on
+        # the hold capacitor) faces avdd and not the substrate. The Miller capacitor stays over the
+        # substrate, because o1 coupled to avdd lowered the supply rejection from 10 kHz up.
+        if entry["nets"][0] == "avdd":
+            left, right, top = x - 1600, x + width + 1600, 4000 + length + 1600
+            sheet.ring(left, 1900, right, top, "n")
+            sheet.box("NWell", left - 1000, 900, right + 1000, top + 1000)
+            sheet.box("Metal1", middle - 200, top - 300, middle + 200, up)
         x, height = x + width + 6000, max(height, up + 1500)
     sheet.end()
     return Block(cell, x - 5000, height, pins, names)
@@ -358,15 +373,32 @@ INSET = 1600
 
 
 def tracks_for(spans, shared):
-    """Track numbers by the left-edge rule. A net that goes on to its spine keeps a track of its own."""
+    """Track numbers by the left-edge rule. A net that goes on to its spine keeps a track of its own.
+
+    The stepped nets take the first tracks and the inputs the last, each set apart from the rest by a spare track."""
     tracks, ends = {}, []
-    for net in sorted(spans, key=lambda net: (net not in shared, spans[net][0], net)):
+
+    def own(nets):
+        for net in nets:
+            tracks[net] = len(ends)
+            ends.append(math.inf)
+
+    stepped = [net for net in STEPPED if net in spans]
+    inputs = [net for net in INPUTS if net in spans]
+    rest = [net for net in spans if net not in stepped + inputs]
+    own(stepped)
+    if stepped and rest + inputs:
+        ends.append(math.inf)
+    for net in sorted(rest, key=lambda net: (net not in shared, spans[net][0], net)):
         low, high = spans[net]
         free = next((k for k, end in enumerate(ends) if net not in shared and end + 1500 < low), None)
         if free is None:
             free, ends = len(ends), ends + [None]
         ends[free] = high
         tracks[net] = free
+    if inputs and rest:
+        ends.append(math.inf)
+    own(inputs)
     return tracks, len(ends)
 
 
@@ -385,9 +417,18 @@ def assemble(sheet, left, right):
     seen = [net for channel in channels for net in channel]
     shared = sorted({net for net in seen if seen.count(net) > 1 or net in PORTS}, key=lambda net: (net not in PORTS, net))
     column_width = max(group.width for group in groups if group.column == 0)
-    spine_x = {net: column_width + GAP + k * SPINE_PITCH + SPINE_PITCH // 2 for k, net in enumerate(shared)}
-    right_x = column_width + 2 * GAP + len(shared) * SPINE_PITCH
-    reach = {}
+
+    # spine order: each input between avss lines, the stepped nets between avdd lines, then the rest
+    lanes = [("avss", False)]
+    for net in INPUTS:
+        lanes += [(net, False), ("avss", True)]
+    lanes += [("avdd", True)] + [(net, False) for net in STEPPED if net != "avdd"] + [("avdd", False)]
+    lanes += [(net, False) for net in shared if net not in [lane for lane, _ in lanes]]
+    lane_x = [column_width + GAP + k * SPINE_PITCH + SPINE_PITCH // 2 for k in range(len(lanes))]
+    spine_x = {net: x for (net, shield), x in zip(lanes, lane_x) if not shield}
+    shields = [(net, x, k) for k, ((net, shield), x) in enumerate(zip(lanes, lane_x)) if shield]
+    right_x = column_width + 2 * GAP + len(lanes) * SPINE_PITCH
+    reach, crossings = {}, []
 
     def channel(pins, y, origin, extra):
         spans = {}
@@ -413,8 +454,10 @@ def assemble(sheet, left, right):
                 sheet.box("Metal2", turn, y - WIRE // 2, high + 200, y + WIRE // 2)
                 sheet.vias(turn, y, 2, 4)
                 sheet.box("Metal4", spine_x[net], y - WIRE // 2, turn, y + WIRE // 2)
+                crossings.append((net, y, spine_x[net], turn, column))
             else:
                 sheet.box("Metal2", low - 200, y - WIRE // 2, high + 200, y + WIRE // 2)
+                crossings.append((net, y, low, high, column))
             if net in spine_x:
                 sheet.vias(spine_x[net], y, 2 + column, 3 + column)
                 lowest, highest = reach.get(net, (y, y))
@@ -447,11 +490,36 @@ def assemble(sheet, left, right):
             sheet.box("ThickGateOx", x0 - 1500, y0 - 1500, x0 + group.width + 1500, y0 + height + 1500)
         heights[group.column] += height + GAP
 
+    # both inputs over the same length, so that they see the same rails
+    low = min(reach[net][0] for net in INPUTS)
+    high = max(reach[net][1] for net in INPUTS)
+    reach.update(dict.fromkeys(INPUTS, (low, high)))
     for net, (low, high) in reach.items():
         x = spine_x[net]
         sheet.box("Metal3", x - SPINE_WIDTH // 2, low - 300, x + SPINE_WIDTH // 2, high + 300)
         if net in PORTS:
             sheet.top.shapes(sheet.layers["Metal3.label"]).insert(pya.Text(net, x, high))
+
+    # shield lines, tied where a track of their rail passes under or over them
+    for net, x, k in shields:
+        beside = [lanes[j][0] for j in (k - 1, k + 1) if 0 <= j < len(lanes) and not lanes[j][1] and lanes[j][0] in reach]
+        low, high = min(reach[one][0] for one in beside), max(reach[one][1] for one in beside)
+        ties = [(y, column) for one, y, start, end, column in crossings if one == net and start < x < end]
+        assert ties, f"no {net} track crosses the shield line at x={x}"
+        low, high = min([low] + [y for y, _ in ties]), max([high] + [y for y, _ in ties])
+        sheet.box("Metal3", x - SPINE_WIDTH // 2, low - 300, x + SPINE_WIDTH // 2, high + 300)
+        for y, column in ties:
+            sheet.vias(x, y, 2 + column, 3 + column)
+
+    # avdd on Metal1 under the stepped spines, so that they face avdd and not the substrate
+    signals = [net for net in STEPPED if net != "avdd"]
+    xs = [x for x, (net, shield) in zip(lane_x, lanes) if net in signals or (net == "avdd" and shield)]
+    low, high = min(reach[net][0] for net in signals), max(reach[net][1] for net in signals)
+    sheet.box("Metal1", min(xs) - SPINE_PITCH // 2, low - 300, max(xs) + SPINE_PITCH // 2, high + 300)
+    ties = [y for net, y, start, end, column in crossings if net == "avdd" and column == 0 and start < min(xs) < end and low <= y <= high]
+    assert ties, "no avdd track crosses the stepped spines"
+    for y in ties:
+        sheet.vias(min(xs), y, 1, 2)
     return [name for group in groups for name in group.block.drawn]
 
 
@@ -499,12 +567,15 @@ def transistor_rows(sheet, devices):
             rows.append(mos_row(sheet, name, [dummy(entries[0])] + entries + [dummy(entries[-1])], kind, well))
 
     # mirror legs: M1, M2 and M3 about one centre, then their cascodes
+    # the drain-side units sit nearest the spines, because the cascode sources do not follow avdd
+    # and should cross as little of the avdd well as they can
     legs = [bandgap(base) for base in ("xm1", "xm2", "xm3")]
-    mirror = [leg[0] for leg in legs] + [leg[-1] for leg in legs][::-1] if all(len(leg) == 2 for leg in legs) else sum(legs, [])
+    mirror = [leg[-1] for leg in legs] + [leg[0] for leg in legs][::-1] if all(len(leg) == 2 for leg in legs) else sum(legs, [])
     row("mirror", mirror, "p", "avdd")
     row("cascodes", [name for base in ("xm1c", "xm2c", "xm3c") for name in bandgap(base)], "p", "avdd")
+    # the tail source first, nearest the spines, because a supply step coupled into tail moves vref's mean
     legs = [name for base in ("xmb", "xmbc", "xma", "xmac", "xmv") for name in bandgap(base)]
-    row("bias_legs", legs + [name for base in ("xmbp2", "xmbp", "xmbcn", "xmtail") for name in erramp(base)], "p", "avdd")
+    row("bias_legs", [name for base in ("xmtail", "xmbcn", "xmbp", "xmbp2") for name in erramp(base)] + legs, "p", "avdd")
 
     # amplifier input pair, four pieces a side in its own well, over two rows
     first, second = (pieces(devices, name, 4) for name in erramp("xmina") + erramp("xminb"))
