@@ -49,6 +49,8 @@ Every MOS device lies inside the hv model card's range: fingers of at most 10 um
 
 The core is drawn by `layout/bgcore.py` (KLayout Python, run with `$PYTHON_EXE`) from the kit's PCells and the npn13G2 cell of `sg13g2_pr.gds`. The HBTs form a 20 by 20 array of cells: Q1 in the centre site of 6 by 6, Q2 in the eight sites around it, each site fed by one via stack, and a ring of 76 dummies. R1a and R1b are interleaved about R0 with dummies at the ends, M1, M2 and M3 are placed ABCCBA, and the amplifier's input pair, folding sinks and mirror loads are common-centroid groups with dummies at the ends of each row. Every group has a guard ring, and the nine ports are labelled on Metal3 in the top cell.
 
+Nets that leave a group run in a channel beside it to a vertical Metal3 spine between the two columns. The routing keeps supply steps away from the bandgap inputs, because a step that reaches `va` and `vb` unevenly shifts the mean of VREF. `va` and `vb` have spines of equal length, each between two avss lines, and `vg` and `vamp`, which follow avdd, run between two avdd lines over an avdd plate on Metal1. In every channel the avdd, `vg` and `vamp` tracks come first and the `va` and `vb` tracks last, each set apart from the other tracks by a spare track. The hold capacitor sits in an NWell tied to its avdd plate, so its bottom plate (`vg`) faces avdd rather than the substrate. The Miller capacitor stays over the substrate, because its bottom plate (`o1`) coupled to avdd lowered the supply rejection from 10 kHz up. The mirror row has the drain-side units of M1, M2 and M3 nearest the spines, and the tail source of the amplifier starts its row, so that the cascode sources and the tail cross little of the avdd well.
+
 ![bgcore layout](doc/bgcore_layout.png)
 
 `make layout` writes `build/gds/bgcore.gds`, and `make extract` writes the netlist that every bench simulates for the core. That netlist is Magic's extraction from `signoff extract`, with two changes made by `layout/extracted.py`. Every npn13G2 gets back the schematic's `selft=0`, because the extraction carries no instance parameter that the layout does not draw (self-heating at 70 nA a unit is under 1 mK). The 76 shorted dummy HBTs are left out, as LVS leaves them out, because their internal nodes at zero bias stopped ngspice's operating point at tt. Both configurations name this netlist as the core's `extracted` netlist, and signoff holds it to the schematic.
