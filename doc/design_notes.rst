@@ -48,6 +48,11 @@ KLU and nodesets on source-only nodes
 Power-up raw file
    Written over the whole 40 us, the power-up's raw file of two chains held about 300 MB. The power-up now stores only its last 100 ns, with its 20 ns maximum step given explicitly, because with a start time ngspice would take (stop - start)/50.
 
+Maximum step of the ramp benches
+   The start-up and accuracy benches ran at ngspice's default maximum step, their 20 ns output step, and a run's cost follows its number of time points. A larger maximum step also raises ngspice's least step, which is 1e-11 of the maximum, and during the supply ramp the Q2 array (``xbandgap_xarray_qe``, 288 HBTs, reported at X181) needs steps near 1e-19 s on some dice. The accuracy bench stopped with 'timestep too small' on 4 of its 90 samples at a 200 ns maximum step and on 3 of the 30 samples at ff_3v6_85c at 40 ns. The start-up bench stopped on sample 25 at ss_3v0_m40c at 30 ns and at 50 ns, and ran its 3 corners, its 60 samples and the 5 start-up crossings (on the schematic) at 40 ns.
+
+   The start-up bench therefore runs at a 40 ns maximum step, which takes about 1750 points against 3160. Against 20 ns, the overshoot moved by -0.011 to +0.018 points of a percent over the three corners and the 60 samples (worst sample at ss_3v0_m40c 4.846% to 4.850%), the settling time by at most 0.031 us and the final error by at most 0.00002 points. The accuracy bench keeps 20 ns and reads its windows earlier (0.6 V from 25 us to 28 us, range pin up at 28 us, 0.9 V from 35 us to 38 us), which takes about 2100 points against 2450. On its 90 samples the errors moved by at most 0.00023 points and the core current by at most 0.00001 uA.
+
 MIM capacitor orientation
    With the nodesets, the operating point still failed at ff_3v6_85c while it converged at tt, and the core loop bench fell into a zero-current state. The failure went away when the Miller capacitor's top plate, which carries the kit model's 55 mOhm series resistor, was moved off the high-impedance first-stage output. Every MIM in the design now has its top plate on the low-impedance side. The cause inside the solver was not traced further.
 
