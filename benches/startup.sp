@@ -17,9 +17,7 @@ cloadhigh vrefhigh 0 5p
 .control
 set num_threads=1
 save v(vreflow) v(vrefhigh)
-* ngspice's least step is 1e-11 of the maximum, and on some dice the Q2 array needs about 1e-19 s
-* during the ramp: 30 ns and 50 ns stopped on sample 25 at ss_3v0_m40c, 40 ns ran every row's run
-tran 20n 60u 0 40n
+tran 20n 60u
 meas tran final_low avg v(vreflow) from=58u to=60u
 meas tran final_high avg v(vrefhigh) from=58u to=60u
 let outside_low = abs(v(vreflow) - final_low) gt 0.01*final_low

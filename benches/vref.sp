@@ -5,7 +5,7 @@ vsup sup 0 pwl(0 0 1u {vdd})
 rsup sup avdd 10
 vdlsrc dlsrc 0 pwl(0 0 1u {vdl})
 rdl dlsrc vdl 10
-vrange rangesrc 0 pwl(0 0 28u 0 28.001u {vdl})
+vrange rangesrc 0 pwl(0 0 30u 0 30.001u {vdl})
 rrange rangesrc range 1k
 
 xdut avdd 0 vdl range vref sauref
@@ -17,12 +17,10 @@ cload vref 0 5p
 .control
 set num_threads=1
 save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-* VREF has settled in both windows: on the 90 samples of the rows they read within 0.0003% of
-* windows from 27 us and from 12 us after the range pin
-tran 20n 38u
-meas tran vref_low avg v(vref) from=25u to=28u
-meas tran vref_high avg v(vref) from=35u to=38u
-meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=25u to=28u
+tran 20n 45u
+meas tran vref_low avg v(vref) from=27u to=30u
+meas tran vref_high avg v(vref) from=42u to=45u
+meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=27u to=30u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)
 let core = 1e6*16/5.5*abs(core_low)

@@ -11,8 +11,14 @@ xm2_2 s2 vg m2_1 avdd sg13_hv_pmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u p
 xm2c vb vcp s2 avdd sg13_hv_pmos w=12u l=1u ng=2 as=4.08p ad=4.08p ps=25.36u pd=25.36u
 
 * iref at 0.9475 of the branch current centres vref on the 15-unit string
-xm3_1 m3_1 vg avdd avdd sg13_hv_pmos w=15.16u l=8u ng=2 as=5.154p ad=5.154p ps=31.68u pd=31.68u
-xm3_2 s3 vg m3_1 avdd sg13_hv_pmos w=15.16u l=8u ng=2 as=5.154p ad=5.154p ps=31.68u pd=31.68u
+* its gate vg3 is vg through a low-pass of about 1.5 us to avdd. above the core loop's bandwidth vg no longer
+* follows avdd, and the filter keeps that error out of iref. narrow rppd, about 370 kOhm in eight folded
+* segments in an avdd well, because rhigh's -2300 ppm/K left the filter weakest hot and start-up slowest cold.
+* the capacitor is large against the wiring that vg3 has to other nets
+xrf vg vg3 avdd rppd w=0.5u l=88u b=7
+xcf avdd vg3 cap_cmim w=52u l=52u
+xm3_1 m3_1 vg3 avdd avdd sg13_hv_pmos w=15.16u l=8u ng=2 as=5.154p ad=5.154p ps=31.68u pd=31.68u
+xm3_2 s3 vg3 m3_1 avdd sg13_hv_pmos w=15.16u l=8u ng=2 as=5.154p ad=5.154p ps=31.68u pd=31.68u
 xm3c iref vcp s3 avdd sg13_hv_pmos w=11.36u l=1u ng=2 as=3.862p ad=3.862p ps=24.08u pd=24.08u
 
 * buffer bias, 2 uA

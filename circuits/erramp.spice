@@ -50,11 +50,12 @@ xmskc vamp vcn nsk avss sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u p
 xmsk nsk bias avss avss sg13_hv_nmos w=13.7u l=10u ng=2 as=4.658p ad=4.658p ps=28.08u pd=28.08u
 
 * start-up hold
-* holdb low ties o1 to the mirror's gate, where the output device carries its own bias current, so vg neither
-* runs away under the kick nor has to be slewed back at release. a diode clamp one vt below avdd left the output
-* device off while the start-up pulled vb down, vg fell through its final value at release and vref overshot
-* 7% at ff, 3.6 v and -40 c
-xmhold o1 holdb db avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* holdb low clamps o1 one diode drop below avdd, where the output device is just off. clamped to avdd,
+* o1 had to slew 0.8 v down through the miller capacitor after release while the sink pulled vg down,
+* and vref overshot to twice its final value.
+xmhold o1 holdb nhc avdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* narrow diode, because 2/4.5 um let the extracted core overshoot 5.6% on some dice at ss_3v0_m40c
+xmhc nhc nhc avdd avdd sg13_hv_pmos w=0.5u l=4.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * miller capacitor with zero-nulling resistor
 xcc ncc o1 cap_cmim w=52.95u l=52.95u

@@ -41,8 +41,8 @@ xmpglo s10 selhi vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4
 xmnghi iref selhi vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmpghi iref sello vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* supply filter, 2.4 pF gives 0.53 us on the 0.9 V tap at ss and -40 C
-xcfilt avss vtap cap_cmim w=40u l=40u
+* supply filter, 3.2 pF gives about 0.7 us on the 0.9 V tap at ss and -40 C
+xcfilt avss vtap cap_cmim w=46u l=46u
 
 * wire load estimates, metal1 at 0.09 fF/um over the routed length
 * vtap runs 100 um to the buffer, sello and selhi reach the latch and all four gate devices, string joints are 10 um jumpers

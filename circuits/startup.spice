@@ -31,13 +31,13 @@ xqr12 kick va avss avss npn13G2 Nx=1 selft=0
 xqr13 kick va avss avss npn13G2 Nx=1 selft=0
 xqr14 kick va avss avss npn13G2 Nx=1 selft=0
 
-* current-limited pull-down on vg, two 0.45/10 um units
-* what it pulls beyond the amplifier's own bias at release becomes overshoot: one unit gave 4.0% at ff, 3.6 v
-* and -40 c, four units 4.4% at ss_3v0_m40c (extracted core)
-xmkg_1 mkg_1 kick avss avss sg13_hv_nmos w=0.45u l=10u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xmkg_2 vg kick mkg_1 avss sg13_hv_nmos w=0.45u l=10u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* current-limited pull-down on vg
+xmkg vg kick avss avss sg13_hv_nmos w=0.45u l=10u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-* holds the amplifier's output stage at its own bias until release, so an amplifier without bias or with adverse offset cannot pull vg up against the kick
+* pulls vb below va, so the amplifier asks for more current until release
+xmkb vb kick avss avss sg13_hv_nmos w=0.45u l=10u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+
+* holds the amplifier's output stage off until release, so an amplifier without bias or with adverse offset cannot pull vg up against the kick
 xmhn holdb kick avss avss sg13_hv_nmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xmhp holdb kick avdd avdd sg13_hv_pmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
@@ -45,7 +45,6 @@ xmhp holdb kick avdd avdd sg13_hv_pmos w=0.45u l=1u ng=1 as=0.153p ad=0.153p ps=
 * kick runs along fourteen replica collectors and four gates, about 100 um, and holdb 100 um to the core
 cwkick kick avss 9f
 cwvg vg avss 4.5f
-cwmkg_1 mkg_1 avss 0.3f
 cwva va avss 5.5f
 cwvb vb avss 4.5f
 cwnpu npu avss 0.5f

@@ -30,6 +30,18 @@ Curvature step of one R1 unit
 Start-up overshoot
    VREF peaked at 2.7 times its final value after release. The amplifier's bias node carries every sink gate of both stages, about 4000 um2, and is charged by the 1 uA bias leg, so the amplifier stayed dead for about 5 us after the kick released. Its second-stage sink and its first stage then came alive together, and the sink pulled ``vg`` down while ``o1`` slewed from avdd through the Miller capacitor. Clamping ``o1`` one diode drop below avdd during the hold cut the peak to 4.0% at tt and 6.7% at ss_3v0_m40c. Making the bias reference and the copies single units, which halves the bias node's gate area, brought it to 3.2% at tt and 3.7% at ss. A five times larger bias leg made it worse (5.3% at tt), because the amplifier then came alive before the core current had settled. On the extracted core the peak rose to 4.8% at ss_3v0_m40c and to 5.6% on the worst of 30 samples there. A clamp diode of 1/4.5 um instead of 2/4.5 um gave 5.0%, and 0.5/4.5 um gives 4.8% at ss and 4.7% at tt over 30 samples.
 
+Supply rejection above the core loop's bandwidth
+   The least rejection at VREF between DC and 10 MHz was 33.9 dB at tt as schematic and 25.3 dB on the extracted core, both near 300 kHz, just above the core loop's 220 kHz crossover. There the loop no longer holds ``vg`` to avdd, and what moves ``vg`` against avdd is any current that the supply couples into ``vg`` or into the amplifier's output stage, over the second stage's gm. With a 2 uA second stage that gm was small. At 10 uA the least rejection as schematic rose to 45 dB at every corner, and the phase margin from 57 to 69 degrees at tt. On the extraction it reached only 35 dB at tt and 33 dB at ff_3v6_85c. An AC probe that weighed the current through every wiring capacitor at 316 kHz found no single culprit: removing all wiring capacitance gave 45.4 dB, but removing any group of capacitors gave a few dB at most. The largest terms were the amplifier's cascode bias ``vbp2`` next to the NMOS cascode bias ``vcn`` (23.7 fF, 4.4 dB), ``vg``, ``o1`` and ``db`` to avss, and, once the filter below was in, its own node ``vg3`` to avss. The layout now runs every net that follows avdd (``vg``, ``vamp``, ``vg3``, ``vbp2``, ``vbp``, ``o1``, ``db``) between avdd lines. Bypass capacitors on the bias nodes gained under 1 dB and slowed start-up by 4 us, so they were left out.
+
+Filter on the iref gate
+   The remaining error on ``vg`` reaches VREF only through M3, which is outside the core loop. M3's gate ``vg3`` is therefore ``vg`` through about 370 kOhm and 4 pF to avdd, so above about 100 kHz it follows avdd rather than ``vg``. At DC no current flows in the resistor, so VREF is unchanged. An ideal 500 kOhm with 2 pF raised the least rejection at tt on the extracted core from 33.8 dB to 41.6 dB, and 1 MOhm to 44.4 dB. A PMOS in triode as the resistor gave 33.0 dB, because its gate capacitance to avss sits on ``vg3``. rhigh (1360 ohm/sq) has a temperature coefficient of -2300 ppm/K, so the filter was weakest at ff_3v6_85c and start-up slowest at ss_3v0_m40c. Narrow rppd of the same resistance raised the rejection at ff by 1 dB and shortened start-up at ss by 1 us. A filter twice as slow gained only 0.4 dB more at ff, because at 316 kHz the injection into iref and the range network then set the figure, and it cost 2.4 us of start-up. The tap filter capacitor went from 2.4 pF to 3.2 pF, which gained about 1.5 dB near 300 kHz and moved the range step at ss_3v0_m40c from 2.3 us to 3.1 us.
+
+DC supply rejection at ff
+   At ff_3v6_85c the DC rejection was 65.5 dB, with ``va - vb`` moving 83 uV/V. Ammeters on every branch of the first stage showed a current leaving the folding node ``fa`` that grew 1.7 nA/V with avdd, against 0.19 nA/V at ``fb``. It was the substrate current of the ``o1`` cascode ``xmcna``: the output device, 58 um wide at 2 uA, sat 0.4 V nearer avdd than the mirror loads' gate, so ``o1`` stood 0.4 V above ``db`` and ``xmcna`` carried 2.19 V against 1.79 V on ``xmcnb``, where impact ionization grows steeply. The mirror loads now run at gm/ID 8 and the output device is sized by ``make sizes`` to the loads' gate voltage at 10 uA, so ``o1`` sits within 20 mV of ``db`` at every corner and the two cascodes see one drain voltage. The rejection at ff rose to 75 dB. At tt and ss it stays near 75 dB and 77 dB, set by the start-up: its fourteen replicas draw their base current from ``va``, and that current follows the pinched pull-up, which grows with avdd (1.9 nA/V at tt). With the start-up on a supply of its own that did not move, the rejection at tt read 91 dB.
+
+Hold at the amplifier's own bias
+   Tying ``o1`` to ``db`` during the kick, instead of clamping it one diode drop below avdd, and dropping the pull-down on ``vb`` cut the start-up overshoot at ff, 3.6 V and -40 C from 7.1% to 3.5% on the extracted core. With it, the operating point of the extracted core at ff_3v6_85c no longer converged from the power-up's nodesets: Newton failed on every strategy and the transient fallback settled at zero current. The change was taken back, because the filter on the iref gate makes VREF rise without overshoot at every corner.
+
 Simulation
 ----------
 
@@ -51,7 +63,7 @@ Power-up raw file
 Maximum step of the ramp benches
    The start-up and accuracy benches ran at ngspice's default maximum step, their 20 ns output step, and a run's cost follows its number of time points. A larger maximum step also raises ngspice's least step, which is 1e-11 of the maximum, and during the supply ramp the Q2 array (``xbandgap_xarray_qe``, 288 HBTs, reported at X181) needs steps near 1e-19 s on some dice. The accuracy bench stopped with 'timestep too small' on 4 of its 90 samples at a 200 ns maximum step and on 3 of the 30 samples at ff_3v6_85c at 40 ns. The start-up bench stopped on sample 25 at ss_3v0_m40c at 30 ns and at 50 ns, and ran its 3 corners, its 60 samples and the 5 start-up crossings (on the schematic) at 40 ns.
 
-   The start-up bench therefore runs at a 40 ns maximum step, which takes about 1750 points against 3160. Against 20 ns, the overshoot moved by -0.011 to +0.018 points of a percent over the three corners and the 60 samples (worst sample at ss_3v0_m40c 4.846% to 4.850%), the settling time by at most 0.031 us and the final error by at most 0.00002 points. The accuracy bench keeps 20 ns and reads its windows earlier (0.6 V from 25 us to 28 us, range pin up at 28 us, 0.9 V from 35 us to 38 us), which takes about 2100 points against 2450. On its 90 samples the errors moved by at most 0.00023 points and the core current by at most 0.00001 uA.
+   A 40 ns maximum step ran the start-up bench's 3 corners and 60 samples on the core as first drawn, with the overshoot within 0.02 points of a percent of the 20 ns figures, but on the core with the filter on the iref gate it stopped with 'timestep too small' at an HBT of the array on the nominal die at tt_3v3_27c and on 4 of 60 samples, 0.8 us into the ramp. Setting ngspice's least step (delmin) lower did not help. Both benches therefore keep their 20 ns maximum step and their windows (the accuracy bench reads 0.6 V from 27 us to 30 us and 0.9 V from 42 us to 45 us).
 
 MIM capacitor orientation
    With the nodesets, the operating point still failed at ff_3v6_85c while it converged at tt, and the core loop bench fell into a zero-current state. The failure went away when the Miller capacitor's top plate, which carries the kit model's 55 mOhm series resistor, was moved off the high-impedance first-stage output. Every MIM in the design now has its top plate on the low-impedance side. The cause inside the solver was not traced further.

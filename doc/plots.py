@@ -2,7 +2,7 @@
 
 The curves of VREF against temperature, start-up, range step, supply glitch and output noise come from
 benches that this script runs through `signoff sim`, on the extracted core with the other blocks as
-schematic. The drift spread over mismatch and the supply rejection against frequency are read from a
+schematic. The drift spread over mismatch and the supply rejection against frequency at each corner are read from a
 sign-off run (`make signoff`), whose folder is given by --signoff-run. Every PNG is generated and
 names its source in its metadata: rerun `make plots` after a change to the circuits.
 """
@@ -21,7 +21,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.curves import CurveDataError, read_psrr, read_samples  # noqa: E402
+from measure.curves import CurveDataError, read_band, read_samples  # noqa: E402
 from measure.noise import NoiseDataError, read_spectrum  # noqa: E402
 
 CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c")
@@ -29,6 +29,7 @@ TYPICAL = "tt_3v3_27c"
 SIGNOFF = "signoff/sauref.toml"
 DATASHEET = "datasheet/datasheet.toml"
 DRIFT_LIMIT = 60
+BAND_LIMIT = 40
 OUTPUT = ROOT / "doc"
 
 
@@ -140,17 +141,19 @@ def drift_spread(args):
 
 
 def psrr(args):
-    path = Path(args.signoff_run) / "spec" / "model" / TYPICAL / "psrr_curve.txt"
-    try:
-        data = read_psrr(path)
-    except CurveDataError as error:
-        raise PlotError(str(error)) from None
-    curves = [(data[:, 0], data[:, k], label, style) for k, label, style in
-              ((1, "transistors, 0.6 V", "C0-"), (2, "transistors, 0.9 V", "C1-"),
-               (3, "model, 0.6 V", "C0--"), (4, "model, 0.9 V", "C1--"))]
+    curves, sources = [], []
+    for colour, corner in enumerate(CORNERS):
+        path = Path(args.signoff_run) / "spec" / "psrr" / corner / "psrr_band.txt"
+        try:
+            data = read_band(path)
+        except CurveDataError as error:
+            raise PlotError(str(error)) from None
+        curves += [(data[:, 0], data[:, 1], f"{corner}, 0.6 V", f"C{colour}--"),
+                   (data[:, 0], data[:, 2], f"{corner}, 0.9 V", f"C{colour}-")]
+        sources.append(shown(path))
     plot("psrr.png", "frequency (Hz)", "supply rejection (dB)", curves,
-         f"{shown(path)}, model bench of a sign-off run at {TYPICAL}: transistors with the extracted core, "
-         "and the Verilog-A model", scale=("log", "linear"))
+         f"{', '.join(sources)}, psrr bench of a sign-off run, extracted core", scale=("log", "linear"),
+         limit=(BAND_LIMIT, "psrr_band limit"))
 
 
 def noise(args):
@@ -175,7 +178,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("figures", nargs="*", metavar="FIGURE", help=f"some of {', '.join(FIGURES)} (default: all)")
     parser.add_argument("--signoff-run", default=str(ROOT / "build" / "signoff" / "sauref"),
-                        help="folder of the sign-off run that holds spec/values.csv and the model bench's runs")
+                        help="folder of the sign-off run that holds spec/values.csv and the psrr bench's runs")
     parser.add_argument("--doc", default=str(OUTPUT), help="folder of the PNGs")
     args = parser.parse_args(argv)
     OUTPUT = Path(args.doc)

@@ -19,9 +19,10 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 CUTS = ["Via1", "Via2", "Via3", "Via4"]
 PORTS = ["avdd", "avss", "vamp", "vg", "va", "vb", "iref", "ibias", "holdb"]
 
-# vg and vamp follow every step of avdd. A step that reaches va or vb unevenly from these nets
-# moves vref's mean, so the inputs are kept away from them and matched to each other.
-STEPPED = ["avdd", "vg", "vamp"]
+# vg, vamp, the filtered mirror gate and the amplifier's avdd-referenced nodes follow every step of avdd.
+# A step that reaches va or vb unevenly from these nets moves vref's mean, and one that reaches them from
+# avss-referenced wiring moves the mirror current, so they run beside avdd and the inputs apart from them.
+STEPPED = ["avdd", "vg", "vamp", "bandgap.vg3", "erramp.vbp2", "erramp.vbp", "erramp.o1", "erramp.db"]
 INPUTS = ["va", "vb"]
 
 WIRE = 300
@@ -285,6 +286,26 @@ def resistors(sheet, devices):
         pins += [(lower, x + 1000, 270, "below"), (upper, x + 1000, 93130, "above")]
     sheet.end()
     return Block(cell, 600 + len(order) * 3000, 93400, pins, r0 + r1a + r1b + rz, ring="p", well="avss")
+
+
+def filter_resistors(sheet, devices):
+    """The mirror-gate filter resistors, folded so that both ends leave downward, in an avdd well."""
+    names = [name for name in devices if re.fullmatch(r"bandgap\.xrf\w*", name)]
+    cell = sheet.begin("filter")
+    pins, x, width = [], 600, 0
+    for name in names:
+        entry = devices[name]
+        unit = sheet.pcell(entry["model"].lower(), w=entry["w"], l=entry["l"], b=entry.get("b", "0"))
+        sheet.place(unit, x, 700)
+        ends = sheet.boxes(unit, "Metal1")
+        assert len(ends) == 2 and all(box.top < unit.bbox().center().y for box in ends), f"{name}: both ends must leave downward"
+        first, second = entry["nets"][:2]
+        for net, box in zip((first, second), sorted(ends, key=lambda box: box.left)):
+            pins.append((net, x + box.center().x, 700 + box.bottom, "below"))
+        width = x + unit.bbox().right
+        x = width + 2400
+    sheet.end()
+    return Block(cell, width + 600, 93400, pins, names, ring="n", well="avdd")
 
 
 def capacitors(sheet, devices):
@@ -585,7 +606,7 @@ def transistor_rows(sheet, devices):
 
     # mirror load, cascodes, output stage and hold switch
     loads = interleaved(erramp("xmla"), erramp("xmlb"))
-    rest = [name for base in ("xmcpa", "xmcpb", "xmout", "xmhold") for name in erramp(base)]
+    rest = [name for base in ("xmcpa", "xmcpb", "xmout", "xmhold", "xmhc") for name in erramp(base)]
     row("loads", loads + rest, "p", "avdd")
 
     # folding sinks, ABBA over their stacks, and the remaining nmos
@@ -601,7 +622,7 @@ def transistor_rows(sheet, devices):
 def main():
     sheet = Sheet()
     devices = core_devices()
-    left = [hbt_array(sheet, devices), resistors(sheet, devices), capacitors(sheet, devices)]
+    left = [hbt_array(sheet, devices), resistors(sheet, devices), filter_resistors(sheet, devices), capacitors(sheet, devices)]
     right = transistor_rows(sheet, devices)
     drawn = assemble(sheet, left, right)
     missing = sorted(set(devices) - set(drawn))

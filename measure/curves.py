@@ -74,9 +74,9 @@ def read_columns(path, count, what):
     return data
 
 
-def read_psrr(path):
-    """Frequency and supply rejection in dB: transistors at 0.6 V and 0.9 V, then the model at 0.6 V and 0.9 V."""
-    data = read_columns(path, 5, "the model bench of a sign-off run writes it")
+def read_band(path):
+    """Frequency and supply rejection in dB on the 0.6 V and the 0.9 V range, as the psrr bench writes them."""
+    data = read_columns(path, 3, "the psrr bench of a sign-off run writes it")
     if np.any(data[:, 0] <= 0):
         raise CurveDataError(f"{path}: a frequency is zero or negative")
     return data

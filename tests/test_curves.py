@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.curves import CurveDataError, read_psrr, read_samples
+from measure.curves import CurveDataError, read_band, read_samples
 
 CASES = Path(__file__).parent / "cases"
 
@@ -48,25 +48,25 @@ def test_repeated_sample_fails(tmp_path):
         read_samples(path, "drift_06_mismatch")
 
 
-def test_psrr_columns():
-    data = read_psrr(CASES / "psrr_curve.txt")
-    assert data.shape == (5, 5)
-    assert data[0].tolist() == [1.0, 76.7, 76.2, 76.5, 76.0]
-    assert data[3, 3] == pytest.approx(56.5)
+def test_band_columns():
+    data = read_band(CASES / "psrr_band.txt")
+    assert data.shape == (5, 3)
+    assert data[0].tolist() == [1.0, 78.0, 74.8]
+    assert data[3, 2] == pytest.approx(43.1)
 
 
-def test_missing_psrr_fails(tmp_path):
+def test_missing_band_fails(tmp_path):
     with pytest.raises(CurveDataError, match="missing"):
-        read_psrr(tmp_path / "psrr_curve.txt")
+        read_band(tmp_path / "psrr_band.txt")
 
 
-def test_short_psrr_row_fails():
-    with pytest.raises(CurveDataError, match="5 columns"):
-        read_psrr(CASES / "psrr_short_row.txt")
+def test_short_band_row_fails():
+    with pytest.raises(CurveDataError, match="3 columns"):
+        read_band(CASES / "psrr_band_short_row.txt")
 
 
 def test_falling_frequency_fails(tmp_path):
-    path = tmp_path / "psrr_curve.txt"
-    path.write_text("10 70 70 70 70\n1 71 71 71 71\n")
+    path = tmp_path / "psrr_band.txt"
+    path.write_text("10 70 70\n1 71 71\n")
     with pytest.raises(CurveDataError, match="rise"):
-        read_psrr(path)
+        read_band(path)

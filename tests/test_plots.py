@@ -14,8 +14,9 @@ def plots(*arguments):
 
 def signoff_run(folder, psrr=True, values=True):
     if psrr:
-        (folder / "spec" / "model" / "tt_3v3_27c").mkdir(parents=True)
-        shutil.copy(CASES / "psrr_curve.txt", folder / "spec" / "model" / "tt_3v3_27c" / "psrr_curve.txt")
+        for corner in ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c"):
+            (folder / "spec" / "psrr" / corner).mkdir(parents=True)
+            shutil.copy(CASES / "psrr_band.txt", folder / "spec" / "psrr" / corner / "psrr_band.txt")
     if values:
         (folder / "spec").mkdir(parents=True, exist_ok=True)
         lines = ["row,where,value,unit,netlist"]
@@ -41,7 +42,7 @@ def test_missing_psrr_curve_fails_and_says_so(tmp_path):
     run = signoff_run(tmp_path / "run", psrr=False)
     done = plots("psrr", "drift_spread", "--signoff-run", run, "--doc", tmp_path)
     assert done.returncode != 0
-    assert "psrr_curve.txt is missing" in done.stderr
+    assert "psrr_band.txt is missing" in done.stderr
     assert "1 of 2 figures were not drawn: psrr" in done.stderr
     assert (tmp_path / "drift_spread.png").is_file() and not (tmp_path / "psrr.png").exists()
 

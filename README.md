@@ -11,7 +11,7 @@ Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller 
    |  va vb -> vamp      |     ibias (2 uA)     |  two transmission gates         |
    +--+------+---+---+---+-----------+          |  level shifter vdl -> avdd      |
   vamp|    vg|   va  vb  holdb       |          +---------------+-----------------+
-      +------+   |   |   |           |                          | vtap (2.4 pF)
+      +------+   |   |   |           |                          | vtap (3.2 pF)
    +-------------+---+---+--+        |          +---------------+-----------------+
    | startup                |        +--------->| buffer        out --+--> vref   |
    +------------------------+                   |  folded cascode, fb <-+          |
@@ -36,11 +36,11 @@ There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 
 | Block | Ports | Content |
 |---|---|---|
-| bandgap | avdd avss vg va vb iref ibias iamp | Q1 and Q2 at 1:8 in a 3 by 3 array of sites of 36 npn13G2 each, R0 of 2 and each R1 of 16.5 rppd units (2/92 um, 16 in series and a parallel pair), cascoded 16/16 um PMOS legs on vg for the two branches, iref (15.16/16 um), the buffer bias (ibias, 2 uA) and the amplifier bias (iamp, 1 uA), and a 1.9 pF hold capacitor from vg to avdd |
-| erramp | avdd avss inp inn vamp bias holdb | folded-cascode first stage with a PMOS pair whose well is tied to its common source, PMOS common-source second stage of 10 uA from avdd with a cascoded sink, sized to the mirror loads' gate voltage, Miller capacitor with a nulling resistor; holdb low ties the second stage's gate to the mirror's gate, where it carries its own bias current |
+| bandgap | avdd avss vg va vb iref ibias iamp | Q1 and Q2 at 1:8 in a 3 by 3 array of sites of 36 npn13G2 each, R0 of 2 and each R1 of 16.5 rppd units (2/92 um, 16 in series and a parallel pair), cascoded 16/16 um PMOS legs on vg for the two branches, iref (15.16/16 um) with its gate vg3 on vg through a filter of about 370 kOhm (narrow rppd in an avdd well) and 4 pF to avdd, the buffer bias (ibias, 2 uA) and the amplifier bias (iamp, 1 uA), and a 1.9 pF hold capacitor from vg to avdd |
+| erramp | avdd avss inp inn vamp bias holdb | folded-cascode first stage with a PMOS pair whose well is tied to its common source, PMOS common-source second stage of 10 uA from avdd with a cascoded sink, sized to the mirror loads' gate voltage, Miller capacitor with a nulling resistor; holdb low clamps the second stage's gate one diode drop below avdd |
 | bgcore | avdd avss vamp vg va vb iref ibias holdb | bandgap and erramp, the drawn core |
-| startup | avdd avss vg va vb holdb | pinched pull-up of 0.35 uA into a kick node that fourteen replicas of a Q1 unit pull down once the core HBTs conduct; while the kick is on it pulls vg down through two long NMOS units in series and holds the amplifier's second stage at its bias |
-| rangenet | avdd avss vdl range iref vtap | 15 rppd units with taps at 10 and 15 units, two hv transmission gates, an lv input inverter on vdl and an hv latch whose couplers set its power-up state, and a 2.4 pF filter capacitor at vtap |
+| startup | avdd avss vg va vb holdb | pinched pull-up of 0.35 uA into a kick node that fourteen replicas of a Q1 unit pull down once the core HBTs conduct; while the kick is on it pulls vg down through a long NMOS, pulls vb below va and holds the amplifier's second stage off |
+| rangenet | avdd avss vdl range iref vtap | 15 rppd units with taps at 10 and 15 units, two hv transmission gates, an lv input inverter on vdl and an hv latch whose couplers set its power-up state, and a 3.2 pF filter capacitor at vtap |
 | buffer | avdd avss inp fb out ibias | folded cascode with a PMOS pair, wide-swing PMOS cascode load, NMOS source follower, compensation capacitor from the follower gate to avss |
 
 Every MOS device lies inside the hv model card's range: fingers of at most 10 um and series stacks of equal units of at most 10 um (a stack `X` is written `X_1` to `X_n`, `X_1` at the source end). The amplifier's pair, folding sinks, mirror loads, second stage and Miller capacitor, and the buffer's pair, folding sinks, loads, follower and compensation capacitor take the sizes that `make sizes` prints, and `tests/test_sizing.py` holds the netlists to them. The HBT sites and the core resistors are typed out by `circuits/bandgap_array.py` into `circuits/bandgap_array.spice`; every other netlist is hand-written. The schematics of startup, rangenet and buffer carry an estimated wire load on every net (Metal1 at 0.09 fF/um over the expected route). The drawn core carries none in its schematic, because its extraction replaces them.
