@@ -32,7 +32,9 @@ xqr13 kick va avss avss npn13G2 Nx=1 selft=0
 xqr14 kick va avss avss npn13G2 Nx=1 selft=0
 
 * current-limited pull-down on vg
-xmkg vg kick avss avss sg13_hv_nmos w=0.45u l=10u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* 2 um wide, because the 10 uA second stage at its clamp held vg against a 0.45 um pull-down, and start-up at ss,
+* 3.0 v and 85 c took 30.8 us. the filter on the iref gate keeps the stronger pull into vref's overshoot
+xmkg vg kick avss avss sg13_hv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pulls vb below va, so the amplifier asks for more current until release
 xmkb vb kick avss avss sg13_hv_nmos w=0.45u l=10u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u

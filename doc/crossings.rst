@@ -3,7 +3,7 @@ Crossings
 
 The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones with fast passives at the high supply and hot. The specification's ranges also allow the crossings below, where a block can stop working although every locked corner passes. Each block's shortest bench is run once at each crossing, outside CI, and held to every locked and project row on its figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached 3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, supply and passives.
 
-The figures below come from the extracted netlist of bgcore and from the schematics of startup, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-25, on commit b2f4b40, in 18.0 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 2 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
+The figures below come from the extracted netlist of bgcore and from the schematics of startup, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on the working tree of commit 19e093d, with uncommitted changes in ``circuits/``, in 4.9 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 7 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
 
 Corners
 -------
@@ -164,6 +164,16 @@ Every row of the sign-off configuration on a figure of these benches is held at 
      - at most 4 %
      - project row
      - as signed off
+   * - startup_overshoot_margin
+     - ``startup.overshoot_pct``
+     - at most 4 %
+     - project row
+     - as signed off
+   * - startup_overshoot_margin_mismatch
+     - ``startup.overshoot_pct``
+     - at most 4 %
+     - project row
+     - the nominal die rather than 30 mismatch samples and every crossing of its bench rather than ss_3v0_m40c
    * - drift_06
      - ``drift.box_ppm``
      - at most 60 ppm/C
@@ -238,54 +248,54 @@ Start-up
      - 0.9 V settle (us)
      - Status
    * - ss_3v0_m40c
-     - 14.52
-     - 0.3929
-     - 4.29
-     - 14.44
-     - 14.52
+     - 18.34
+     - 0.4119
+     - 7.736e-07
+     - 18.04
+     - 18.34
      - met
    * - ff_3v0_85c
-     - 18.43
-     - 0.3292
-     - 4.393
-     - 18.34
-     - 18.43
+     - 19.18
+     - 0.2767
+     - 3.623e-06
+     - 18.98
+     - 19.18
      - met
    * - ss_3v0_85c
-     - 24.09
-     - 0.604
-     - 2.95
-     - 23.95
-     - 24.09
+     - 24.82
+     - 0.6453
+     - 2.391e-07
+     - 24.52
+     - 24.82
      - met
    * - ss_bcs_3v0_m40c
-     - 13.63
-     - 0.2414
-     - 5.968
-     - 13.63
-     - 12.89
-     - missed: startup_overshoot, startup_overshoot_mismatch
+     - 14.83
+     - 0.2199
+     - -2.348e-07
+     - 14.63
+     - 14.83
+     - met
    * - ff_wcs_3v6_85c
-     - 18
-     - 0.6064
-     - 2.753
-     - 17.88
-     - 18
+     - 21.05
+     - 0.6752
+     - 5.807e-06
+     - 20.75
+     - 21.05
      - met
    * - ff_3v0_m40c
-     - 12.11
-     - 0.2394
-     - 6.241
-     - 12.11
-     - 12.03
-     - missed: startup_overshoot, startup_overshoot_mismatch
+     - 13.79
+     - 0.216
+     - -1.217e-07
+     - 13.59
+     - 13.79
+     - met
    * - ff_3v6_m40c
-     - 10.59
-     - 0.2458
-     - 5.948
-     - 10.59
-     - 9.869
-     - missed: startup_overshoot, startup_overshoot_mismatch
+     - 12.32
+     - 0.2094
+     - -1.767e-06
+     - 12.12
+     - 12.32
+     - met
 
 Drift
 ~~~~~
@@ -300,46 +310,46 @@ Drift
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 18.14
-     - 0.6024
-     - 0.6036
-     - 4.822
+     - 19.37
+     - 0.6025
+     - 0.6039
+     - 4.824
      - met
    * - ff_3v0_85c
-     - 11.59
-     - 0.5986
-     - 0.598
-     - 5.837
+     - 9.903
+     - 0.5987
+     - 0.5983
+     - 5.84
      - met
    * - ss_3v0_85c
-     - 18.14
-     - 0.6024
-     - 0.6036
-     - 4.822
+     - 19.37
+     - 0.6025
+     - 0.6039
+     - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 11.4
-     - 0.5986
-     - 0.598
-     - 5.837
+     - 9.988
+     - 0.5987
+     - 0.5983
+     - 5.839
      - met
    * - ff_wcs_3v6_85c
-     - 18.11
-     - 0.6024
-     - 0.6036
-     - 4.823
+     - 19.88
+     - 0.6026
+     - 0.604
+     - 4.826
      - met
    * - ff_3v0_m40c
-     - 11.59
-     - 0.5986
-     - 0.598
-     - 5.837
+     - 9.903
+     - 0.5987
+     - 0.5983
+     - 5.84
      - met
    * - ff_3v6_m40c
-     - 11.45
-     - 0.5985
-     - 0.598
-     - 5.837
+     - 9.671
+     - 0.5988
+     - 0.5984
+     - 5.841
      - met
 
 Buffer loop
@@ -353,32 +363,32 @@ Buffer loop
      - core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 75.98
-     - 4.921
+     - 77.17
+     - 4.922
      - met
    * - ff_3v0_85c
-     - 73.28
-     - 5.837
+     - 74.6
+     - 5.84
      - met
    * - ss_3v0_85c
-     - 77.17
-     - 4.822
+     - 78.27
+     - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 72.21
-     - 5.973
-     - met
-   * - ff_wcs_3v6_85c
-     - 76.84
-     - 4.823
-     - met
-   * - ff_3v0_m40c
-     - 71.85
+     - 73.58
      - 5.974
      - met
+   * - ff_wcs_3v6_85c
+     - 78
+     - 4.826
+     - met
+   * - ff_3v0_m40c
+     - 73.27
+     - 5.975
+     - met
    * - ff_3v6_m40c
-     - 71.83
-     - 5.973
+     - 73.25
+     - 5.975
      - met
 
 Range step
@@ -395,109 +405,109 @@ Range step
      - VREF low (V)
      - Status
    * - ss_3v0_m40c
-     - 2.331
-     - 2.331
-     - 1.526
-     - 0.9035
-     - 0.6024
+     - 3.103
+     - 3.103
+     - 2.279
+     - 0.9037
+     - 0.6025
      - met
    * - ff_3v0_85c
-     - 1.596
-     - 1.596
-     - 1.193
-     - 0.897
-     - 0.598
+     - 2.136
+     - 2.136
+     - 1.617
+     - 0.8975
+     - 0.5983
      - met
    * - ss_3v0_85c
-     - 2.483
-     - 2.483
-     - 1.916
-     - 0.9054
-     - 0.6036
+     - 3.27
+     - 3.27
+     - 2.513
+     - 0.9058
+     - 0.6039
      - met
    * - ss_bcs_3v0_m40c
-     - 1.525
-     - 1.525
-     - 0.9761
-     - 0.8978
-     - 0.5986
+     - 2.066
+     - 2.066
+     - 1.5
+     - 0.898
+     - 0.5987
      - met
    * - ff_wcs_3v6_85c
-     - 2.446
-     - 2.446
-     - 1.85
-     - 0.9054
-     - 0.6036
+     - 3.222
+     - 3.222
+     - 2.456
+     - 0.9061
+     - 0.604
      - met
    * - ff_3v0_m40c
-     - 1.511
-     - 1.511
-     - 0.958
-     - 0.8979
-     - 0.5986
+     - 2.057
+     - 2.057
+     - 1.486
+     - 0.8981
+     - 0.5987
      - met
    * - ff_3v6_m40c
-     - 1.514
-     - 1.514
-     - 0.9478
-     - 0.8978
-     - 0.5985
+     - 2.059
+     - 2.059
+     - 1.481
+     - 0.8981
+     - 0.5988
      - met
    * - sf_3v0_m40c
-     - 1.898
-     - 1.898
-     - 1.218
-     - 0.9
-     - 0.6
+     - 2.552
+     - 2.552
+     - 1.861
+     - 0.9002
+     - 0.6001
      - met
    * - sf_3v0_85c
-     - 2.016
-     - 2.016
-     - 1.53
-     - 0.9002
-     - 0.6002
+     - 2.664
+     - 2.664
+     - 2.035
+     - 0.9007
+     - 0.6005
      - met
    * - fs_3v0_m40c
-     - 1.903
-     - 1.903
-     - 1.232
-     - 0.9
-     - 0.6
+     - 2.558
+     - 2.558
+     - 1.87
+     - 0.9002
+     - 0.6001
      - met
    * - fs_3v0_85c
-     - 2.022
-     - 2.022
-     - 1.547
-     - 0.9002
-     - 0.6002
+     - 2.671
+     - 2.671
+     - 2.045
+     - 0.9006
+     - 0.6004
      - met
    * - sf_3v6_m40c
-     - 1.897
-     - 1.897
-     - 1.206
-     - 0.9
-     - 0.6
+     - 2.545
+     - 2.545
+     - 1.848
+     - 0.9003
+     - 0.6002
      - met
    * - sf_3v6_85c
-     - 2.006
-     - 2.006
-     - 1.519
-     - 0.9002
-     - 0.6002
+     - 2.654
+     - 2.654
+     - 2.025
+     - 0.9008
+     - 0.6005
      - met
    * - fs_3v6_m40c
-     - 1.898
-     - 1.898
-     - 1.217
-     - 0.9
-     - 0.6
+     - 2.556
+     - 2.556
+     - 1.867
+     - 0.9003
+     - 0.6002
      - met
    * - fs_3v6_85c
-     - 2.017
-     - 2.017
-     - 1.532
-     - 0.9002
-     - 0.6002
+     - 2.666
+     - 2.666
+     - 2.041
+     - 0.9008
+     - 0.6005
      - met
 
 Power-up
@@ -514,119 +524,112 @@ Power-up
      - 0.6 V, vdl late
      - Status
    * - ss_3v0_m40c
-     - 0.3929
+     - 0.4119
      - 1
      - 0
-     - 0.3929
+     - 0.4119
      - 1
      - met
    * - ff_3v0_85c
-     - -0.3283
+     - -0.2758
      - 1
      - 0
-     - -0.3283
+     - -0.2758
      - 1
      - met
    * - ss_3v0_85c
-     - 0.604
+     - 0.6453
      - 1
      - 0
-     - 0.604
+     - 0.6453
      - 1
      - met
    * - ss_bcs_3v0_m40c
-     - -0.241
+     - -0.2195
      - 1
      - 0
-     - -0.241
+     - -0.2195
      - 1
      - met
    * - ff_wcs_3v6_85c
-     - 0.6064
+     - 0.6753
      - 1
      - 0
-     - 0.6064
+     - 0.6753
      - 1
      - met
    * - ff_3v0_m40c
-     - -0.2388
+     - -0.2154
      - 1
      - 0
-     - -0.2388
+     - -0.2154
      - 1
      - met
    * - ff_3v6_m40c
-     - -0.2447
+     - -0.2083
      - 1
      - 0
-     - -0.2447
+     - -0.2083
      - 1
      - met
    * - sf_3v0_m40c
-     - 0.002583
+     - 0.02378
      - 1
      - 0
-     - 0.002583
+     - 0.02378
      - 1
      - met
    * - sf_3v0_85c
-     - 0.0269
+     - 0.07428
      - 1
      - 0
-     - 0.0269
+     - 0.07428
      - 1
      - met
    * - fs_3v0_m40c
-     - 0.00085
+     - 0.02148
      - 1
      - 0
-     - 0.00085
+     - 0.02148
      - 1
      - met
    * - fs_3v0_85c
-     - 0.02662
+     - 0.07148
      - 1
      - 0
-     - 0.02662
+     - 0.07148
      - 1
      - met
    * - sf_3v6_m40c
-     - 0.0005167
+     - 0.03355
      - 1
      - 0
-     - 0.0005167
+     - 0.03355
      - 1
      - met
    * - sf_3v6_85c
-     - 0.02855
+     - 0.0898
      - 1
      - 0
-     - 0.02855
+     - 0.0898
      - 1
      - met
    * - fs_3v6_m40c
-     - -0.0004833
+     - 0.03028
      - 1
      - 0
-     - -0.0004833
+     - 0.03028
      - 1
      - met
    * - fs_3v6_85c
-     - 0.02908
+     - 0.08602
      - 1
      - 0
-     - 0.02908
+     - 0.08602
      - 1
      - met
 
 Open items
 ----------
 
-These rows are missed at a crossing:
-
-- startup_overshoot (startup.overshoot_pct) is 5.968 at ss_bcs_3v0_m40c, against at most 5 %.
-- startup_overshoot (startup.overshoot_pct) is 6.241 at ff_3v0_m40c, against at most 5 %.
-- startup_overshoot (startup.overshoot_pct) is 5.948 at ff_3v6_m40c, against at most 5 %.
-- startup_overshoot_mismatch (startup.overshoot_pct) is 5.968 at ss_bcs_3v0_m40c, against at most 5 %.
-- startup_overshoot_mismatch (startup.overshoot_pct) is 6.241 at ff_3v0_m40c, against at most 5 %.
-- startup_overshoot_mismatch (startup.overshoot_pct) is 5.948 at ff_3v6_m40c, against at most 5 %.
+Every row is met at every crossing it runs at.

@@ -42,6 +42,9 @@ DC supply rejection at ff
 Hold at the amplifier's own bias
    Tying ``o1`` to ``db`` during the kick, instead of clamping it one diode drop below avdd, and dropping the pull-down on ``vb`` cut the start-up overshoot at ff, 3.6 V and -40 C from 7.1% to 3.5% on the extracted core. With it, the operating point of the extracted core at ff_3v6_85c no longer converged from the power-up's nodesets: Newton failed on every strategy and the transient fallback settled at zero current. The change was taken back, because the filter on the iref gate makes VREF rise without overshoot at every corner.
 
+Start-up with the filter on the iref gate
+   With the filter, VREF follows the core current about 1.5 us late and no longer overshoots, but start-up at the crossing ss, 3.0 V, 85 C took 30.8 us against 30 us. Most of it was the kick: the 10 uA output device, held at the clamp one diode drop below avdd, carried a few microamps against the 0.45/10 um pull-down on ``vg``, and the core current crept up for 20 us. A switch that shorted the filter while ``holdb`` was low passed the release transient of ``vg`` on to VREF (15% to 48% overshoot), and a wider clamp diode did the same. A 2/10 um pull-down brings that crossing to 24.9 us and ss_3v0_m40c to 18.4 us, still without overshoot.
+
 Simulation
 ----------
 
