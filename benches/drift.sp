@@ -16,16 +16,18 @@ save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 * fell back to a full operating point from the junction start, which landed in the zero-current or
 * another false state, so the sweep has room to stay on the powered-up solution
 option itl2=1000
-dc temp -40 85 2.5
+* each point re-evaluates every device at its temperature; on a 5 C grid the box read 9.498 ppm/C
+* against 9.457 on 2.5 C (tt, sample 1), a difference at the solver's tolerance
+dc temp -40 85 5
 let vr = v(vref)
-* 27 C lies between the points at 25 C and 27.5 C
-let nominal = vr[26] + 0.8*(vr[27] - vr[26])
+* 27 C lies between the points at 25 C and 30 C
+let nominal = vr[13] + 0.4*(vr[14] - vr[13])
 let box = 1e6*(vecmax(vr) - vecmin(vr))/(nominal*125)
 let core = 1e6*16/5.5*abs(@n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
-let core_nominal = core[26] + 0.8*(core[27] - core[26])
+let core_nominal = core[13] + 0.4*(core[14] - core[13])
 let core_least = vecmin(core)
 let cold = vr[0]
-let hot = vr[50]
+let hot = vr[25]
 set wr_singlescale
 wrdata drift_curve.txt vr
 echo "box_ppm = $&box"

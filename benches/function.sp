@@ -18,7 +18,8 @@ cload vref 0 5p
 .control
 set num_threads=1
 save v(vref) i(vsup) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-tran 20n 80u
+* measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
+tran 20n 80u 0 100n
 meas tran vref_low avg v(vref) from=36u to=40u
 meas tran vref_high avg v(vref) from=76u to=80u
 meas tran supply_low avg i(vsup) from=36u to=40u

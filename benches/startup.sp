@@ -17,7 +17,8 @@ cloadhigh vrefhigh 0 5p
 .control
 set num_threads=1
 save v(vreflow) v(vrefhigh)
-tran 20n 60u
+* measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
+tran 20n 60u 0 100n
 meas tran final_low avg v(vreflow) from=58u to=60u
 meas tran final_high avg v(vrefhigh) from=58u to=60u
 let outside_low = abs(v(vreflow) - final_low) gt 0.01*final_low

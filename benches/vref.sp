@@ -17,7 +17,8 @@ cload vref 0 5p
 .control
 set num_threads=1
 save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-tran 20n 45u
+* measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
+tran 20n 45u 0 100n
 meas tran vref_low avg v(vref) from=27u to=30u
 meas tran vref_high avg v(vref) from=42u to=45u
 meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=27u to=30u

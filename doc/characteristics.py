@@ -24,6 +24,7 @@ TABLE = [
     ("supply_current", "supply current, load included", "worse range, 100 kOhm load"),
     ("drift_06", "temperature drift, box method", "0.6 V range, -40 C to 85 C"),
     ("psrr_dc", "DC supply rejection, worse range", "avdd within 50 mV of the corner's supply"),
+    ("psrr_band", "least supply rejection, 1 Hz to 10 MHz", "worse range, 100 kOhm and 5 pF"),
     ("supply_glitch", "VREF peak under a supply square wave", "100 mV, 20 MHz, 1 ns edges, worse range"),
     ("startup", "start-up time to 1%", "1 us avdd ramp, worse range"),
     ("startup_overshoot", "start-up overshoot", "peak over final, worse range"),

@@ -61,12 +61,12 @@ KLU and nodesets on source-only nodes
    KLU cannot add a matrix element for a ``.nodeset`` on a node that only voltage sources touch, so it warns that 'the needed element doesn't exist in the matrix', and the analysis then stops with 'out of memory'. The node between the glitch bench's two supply sources is therefore loaded with 1 kOhm.
 
 Power-up raw file
-   Written over the whole 40 us, the power-up's raw file of two chains held about 300 MB. The power-up now stores only its last 100 ns, with its 20 ns maximum step given explicitly, because with a start time ngspice would take (stop - start)/50.
+   Written over the whole 40 us, the power-up's raw file of two chains held about 300 MB. The power-up now stores only its last 100 ns, with its maximum step given explicitly, because with a start time ngspice would take (stop - start)/50.
 
 Maximum step of the ramp benches
-   The start-up and accuracy benches ran at ngspice's default maximum step, their 20 ns output step, and a run's cost follows its number of time points. A larger maximum step also raises ngspice's least step, which is 1e-11 of the maximum, and during the supply ramp the Q2 array (``xbandgap_xarray_qe``, 288 HBTs, reported at X181) needs steps near 1e-19 s on some dice. The accuracy bench stopped with 'timestep too small' on 4 of its 90 samples at a 200 ns maximum step and on 3 of the 30 samples at ff_3v6_85c at 40 ns. The start-up bench stopped on sample 25 at ss_3v0_m40c at 30 ns and at 50 ns, and ran its 3 corners, its 60 samples and the 5 start-up crossings (on the schematic) at 40 ns.
+   The start-up and accuracy benches ran at ngspice's default maximum step, their 20 ns output step, and a run's cost follows its number of time points. A larger maximum step also raises ngspice's least step, which is 1e-11 of the maximum, and during the supply ramp the Q2 array (``xbandgap_xarray_qe``, 288 HBTs, reported at X181) needs steps near 1e-19 s on some dice. At 40 ns the accuracy bench stopped with 'timestep too small' on 3 of the 30 samples at ff_3v6_85c, and the start-up bench on the nominal die at tt_3v3_27c and on 4 of 60 samples, 0.8 us into the ramp. Setting ngspice's least step (delmin) lower did not help.
 
-   A 40 ns maximum step ran the start-up bench's 3 corners and 60 samples on the core as first drawn, with the overshoot within 0.02 points of a percent of the 20 ns figures, but on the core with the filter on the iref gate it stopped with 'timestep too small' at an HBT of the array on the nominal die at tt_3v3_27c and on 4 of 60 samples, 0.8 us into the ramp. Setting ngspice's least step (delmin) lower did not help. Both benches therefore keep their 20 ns maximum step and their windows (the accuracy bench reads 0.6 V from 27 us to 30 us and 0.9 V from 42 us to 45 us).
+   The start-up, accuracy and function benches now run at a 100 ns maximum step through ``measure/ramp.py``, which repeats a run whole at 20 ns when it stops on a time step. Such a stop comes within the first microsecond, so the repeat costs little. At 100 ns a sample of the accuracy bench at tt took 1066 time points against 2546, and read the same errors to 1e-4 points of a percent, and the start-up bench at ss_3v0_m40c took half the time with a settle time 0.07 us shorter (the points lie 100 ns apart once VREF is flat) and the same final error. The power-up that seeds the other benches runs at 100 ns first too, then at 20 ns under gear and trapezoidal integration.
 
 MIM capacitor orientation
    With the nodesets, the operating point still failed at ff_3v6_85c while it converged at tt, and the core loop bench fell into a zero-current state. The failure went away when the Miller capacitor's top plate, which carries the kit model's 55 mOhm series resistor, was moved off the high-impedance first-stage output. Every MIM in the design now has its top plate on the low-impedance side. The cause inside the solver was not traced further.
@@ -86,6 +86,8 @@ Operating point of the extracted core at ff
 Temperature sweep of the extracted core
    On the extracted core, the drift bench's DC sweep from -40 C to 85 C fell into the core's zero-current solution on a few dice and came back later, which read over 15000 ppm/C (ss_3v0_m40c sample 21 with 2.5 C steps; with 1 C steps the nominal ff_3v6_85c sweep and three samples). ngspice starts each step of a DC sweep from the last point with at most ``itl2`` Newton iterations (50 by default) and, when they run out, recomputes a full operating point from the junction start, which need not find the powered-up solution. At ff_3v6_85c the sweep came back into a third, false state, 1.85 mV below the powered-up one, which the transient of the accuracy bench never reaches (0.59616 V against 0.59801 V at 85 C). With ``option itl2=1000`` in the deck, the sweep stays on the powered-up solution: VREF at 85 C equals the accuracy bench's 0.59801 V at ff_3v6_85c, and the 30 samples at ss_3v0_m40c read 8.1 to 44.5 ppm/C with no step between neighbouring points above 0.12 mV.
 
+   The sweep now takes 5 C steps. Each point evaluates every device at its temperature, so the cost follows the points, and at tt (sample 1) the box read 9.498 ppm/C against 9.457 ppm/C on 2.5 C steps. Both grids share the points at multiples of 5 C, so the difference is the continuation's tolerance of a few microvolts, not the grid.
+
 Supply edges rectified by the drawn core
    Under a 100 mV, 20 MHz supply square with 1 ns edges, the extracted core moved the mean of VREF on the 0.9 V range by -2.29 mV at tt and -3.16 mV at ss_3v0_m40c, and VREF peaked 3.18 mV and 3.76 mV off its quiet value, against -0.33 mV and -0.51 mV of shift with the core as schematic. These runs started from the settled state and held the square for 14 us. Copies of the extracted netlist with one group of coupling capacitors removed located the path at tt, with the square held for 8 us. Without every capacitor on avdd, ``vg`` and ``vamp`` the shift fell to -0.42 mV, and without any wiring capacitor to -0.12 mV. Within that group, ``vg`` and ``vamp`` to ``va`` and ``vb`` (26 fF on ``vb``, 9 fF on ``va``) accounted for 1.15 mV, of which the 17.9 fF from ``vg`` to ``vb`` on neighbouring spines gave 0.57 mV. Avdd to the source of the M1 cascode (23 fF, against 5.6 fF on that of M2) gave 0.47 mV, and avdd to the amplifier tail gave 0.18 mV. Removing the 140 fF from avdd to ``vg``, the 95 fF from avdd to the amplifier's ``db`` and ``o1``, or the 98.7 fF from ``va`` to avss left the shift as it was or made it larger. The routing now keeps the nets that follow avdd away from the bandgap inputs (Layout, in the README). The extracted core then moves the mean by -0.44 mV at tt and -0.63 mV at ss_3v0_m40c, with peaks of 1.17 mV and 1.22 mV. The least supply rejection at VREF between 1 kHz and 10 MHz on the 0.9 V range rose from 25.3 dB to 30.8 dB at tt (33.8 dB as schematic). With the Miller capacitor also in the avdd well, the peaks were 0.91 mV and 0.98 mV, but the rejection at 10 kHz fell from 68.0 dB to 66.6 dB at tt, against 72.0 dB with it over the substrate.
 
@@ -94,6 +96,11 @@ First point of the supply sweep
 
 Loop bench on a latched buffer
    With the buffer's inputs swapped, its loop closes with positive feedback, and the power-up transient that seeds the loop bench leaves the buffer latched at a rail. The loop gain then read -243 dB at the lowest frequency, the phase-margin code stopped with an error, and signoff counts a run without a figure as no catch of a planted fault. A loop whose gain is below unity at the lowest frequency does not regulate, so ``measure/loop.py`` now reports it as a phase margin of -180 degrees with no unity-gain frequency, which fails the stability rows.
+
+   Once the power-up's transient operating point was refused, the seeded operating point of the latched chain failed gmin and source stepping at ss_3v0_m40c and at tt_3v3_27c, and the bench gave no figure. Nodes that only leakage sets in that state (the hold clamp's node, floating metal of the extraction) leave the matrix nearly singular. ``measure/settled.py`` now repeats a seeded deck that lost its operating point once, with the kit's HBT start and ``rshunt=1e13`` (0.1 pA at 1 V on each node), where plain Newton finds the latched state in about 5 s with the core at 4.92 uA. No bench of the unchanged design takes that path.
+
+Seeded operating point at ff
+   At ff_3v6_85c the seeded operating point of the loop and supply-rejection benches never converged by plain Newton, even from a seed within microvolts of the answer, and fell back to gmin stepping for 80 to 140 s at each ``op`` and each AC analysis. ngspice starts every VBIC junction near 0.9 V forward whatever the nodesets say, and the kit's npn13G2 at hbt_bcs, 60 C or more and below about 0.45 V of bias (the start-up HBTs and the array at ff) then cycles between two points, so the iteration never left its nodeset phase. A single diode-connected device at 0.43 V shows it, and the cycle goes away with the corner's emitter-resistance scale of 0.73 set back to 0.9. Benches that seed an ``op`` or a transient now run with ``--hbt-off``: ``measure/settled.py`` writes a run-time copy of the kit's subcircuit with ``off`` on its transistor, which starts it from zero bias, and points the seeded deck's HBTs at it. The operating point then converges in about 5 s at ff and tt, and VREF and the core current agree with the gmin-stepping answer to eight digits. The drift and model chain sweeps keep the kit's start, because a DC sweep that loses its step recomputes a full operating point, and from ``off`` that can land in the core's zero-current state.
 
 Blocks from the first cut
 -------------------------

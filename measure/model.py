@@ -276,7 +276,7 @@ def main():
         chain = pool.submit(settle_and_run, ROOT / "benches" / "model_chain.sp", folder, header, netlist,
                             -40, "25u", "chain_")
         psrr = pool.submit(settle_and_run, ROOT / "benches" / "psrr_ac.sp", folder, header, netlist,
-                           None, "40u", "psrr_")
+                           None, "40u", "psrr_", hbt_off=True)
         chain.result()
         psrr_log = psrr.result()
     printed = dict(line.split(" = ") for line in figures(psrr_log))

@@ -24,9 +24,27 @@ FAILURE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulati
                      r"source stepping failed|Transient op started|Transient op failed", re.M)
 
 
-# a cold power-up of the 324 HBTs can stop with 'timestep too small' under gear while
-# trapezoidal integration gets through; the power-up only seeds the deck's operating point
-POWER_UP_METHODS = ("gear", "trap")
+# a cold power-up of the 324 HBTs can stop with 'timestep too small', at a 100 ns maximum step
+# on some dice and under gear at 20 ns on a few, while trapezoidal integration gets through; the
+# power-up only seeds the deck's operating point
+POWER_UP_RUNS = (("gear", "100n"), ("gear", "20n"), ("trap", "20n"))
+
+# a seeded operating point whose gmin and source stepping both fail would fall back to ngspice's
+# transient operating point, which ramps the sources from zero and can end with every node at
+# zero. The deck is run once more, with the HBTs started as the kit has them and 10 TOhm from every
+# node to ground (0.1 pA at 1 V). A buffer latched at a rail leaves nodes that only leakage sets,
+# and this gives them a defined voltage, so plain Newton converges there in seconds.
+SEEDED_RETRY = ".option rshunt=1e13"
+OPERATING_POINT_LOST = ("source stepping failed", "Transient op")
+
+
+# the kit's npn13G2 at hbt_bcs and 60 C or more, biased below about 0.45 V, cycles between two points
+# when Newton starts it at ngspice's junction guess (about 0.9 V forward), so a seeded operating point
+# at ff_3v6_85c never left its nodeset phase and fell back to gmin stepping, 80 to 140 s each time.
+# Decks run with hbt_off use a copy of the subcircuit whose transistor carries 'off', which starts it
+# from zero bias instead; the model card and the corner's parameters are the kit's own.
+HBT = "npn13G2"
+HBT_OFF = "npn13g2_off"
 
 
 class SettleError(RuntimeError):
@@ -100,9 +118,9 @@ def seconds(text):
     return float(match[1]) * {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}[match[2]]
 
 
-def power_up_deck(top, method, until, stem="", temp=None, finals=()):
+def power_up_deck(top, method, until, stem="", temp=None, finals=(), step="20n"):
     """The power-up transient, which keeps only its last 100 ns, because a raw file of every node over
-    the whole power-up of two chains takes about 300 MB. The 20 ns maximum step is given because with
+    the whole power-up of two chains takes about 300 MB. The maximum step is always given because with
     a start time ngspice would take (stop - start)/50."""
     start = seconds(until) - 100e-9
     if start <= 0:
@@ -110,12 +128,13 @@ def power_up_deck(top, method, until, stem="", temp=None, finals=()):
     warm = [f"option temp={temp:g}"] if temp is not None else []
     saves = [f"save all {' '.join(vector for _, vector in finals)}"] if finals else []
     return "\n".join([*top, ".param settled=0", ".control", "set num_threads=1", *warm, f"option method={method}",
-                      *saves, f"tran 20n {until} {start:.9g} 20n", "set filetype=ascii", f"write {stem}settle.raw",
+                      *saves, f"tran 20n {until} {start:.9g} {step}", "set filetype=ascii", f"write {stem}settle.raw",
                       ".endc", ".end", ""])
 
 
-def seeded_deck(top, control, values, finals=()):
-    """The deck seeded with the power-up's node voltages, and given the last values of the --final vectors."""
+def seeded_deck(top, control, values, finals=(), options=()):
+    """The deck seeded with the power-up's node voltages, and given the last values of the --final vectors.
+    Lines in options go after the circuit."""
     seeds = " ".join(f"v({name[2:-1]})={value:.9g}" for name, value in values.items()
                      if name.startswith("v(") and "#" not in name)
     if not seeds:
@@ -130,7 +149,75 @@ def seeded_deck(top, control, values, finals=()):
         if key not in lowered:
             raise SettleError(f"the power-up saved no {vector}")
         given.append(f"let settled_{name} = {lowered[key]:.9g}")
-    return "\n".join([*top, ".param settled=1", f".nodeset {seeds}", control[0], *given, *control[1:], ".end", ""])
+    return "\n".join([*top, *options, ".param settled=1", f".nodeset {seeds}", control[0], *given, *control[1:],
+                      ".end", ""])
+
+
+def kit_hbt(header):
+    """The lines of npn13G2's subcircuit in the model file that the header's HBT corner includes."""
+    corner = None
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name.lower() == "cornerhbt.lib":
+            corner = (Path(words[1]), words[2].lower())
+    if corner is None:
+        raise SettleError(f"{header}: no HBT corner library")
+    library, section = corner
+    if not library.is_file():
+        raise SettleError(f"{library}: no such file")
+    files, inside = [], False
+    for line in library.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib" and words[1].lower() == section:
+            inside = True
+        elif inside and words and words[0].lower() == ".endl":
+            break
+        elif inside and len(words) == 2 and words[0].lower() == ".include":
+            files.append(library.parent / words[1].strip("'\""))
+    for path in files:
+        if not path.is_file():
+            raise SettleError(f"{library} section {section}: {path} is missing")
+        lines = path.read_text(errors="replace").splitlines()
+        start = next((number for number, line in enumerate(lines)
+                      if line.lower().split()[:2] == [".subckt", HBT.lower()]), None)
+        if start is not None:
+            end = next((number for number in range(start, len(lines)) if lines[number].lower().startswith(".ends")), None)
+            if end is None:
+                raise SettleError(f"{path}: {HBT} has no .ends")
+            return lines[start:end + 1]
+    raise SettleError(f"{library} section {section}: no {HBT} subcircuit")
+
+
+def hbt_off(lines):
+    """The kit's npn13G2 subcircuit renamed, with its model renamed and 'off' on its transistor."""
+    model = None
+    for line in lines:
+        if line[:1].lower() == "q":
+            model = line.split()[6]
+    if model is None:
+        raise SettleError(f"{HBT}: no transistor line")
+    rename = re.compile(rf"(?<![\w.]){re.escape(model)}(?![\w.])", re.I)
+    copied = []
+    for line in lines:
+        if line.lower().split()[:2] == [".subckt", HBT.lower()]:
+            line = re.sub(HBT, HBT_OFF, line, count=1, flags=re.I)
+        line = rename.sub(f"{HBT_OFF}_vbic", line)
+        if line[:1].lower() == "q":
+            line = f"{line.rstrip()} off"
+        copied.append(line)
+    return copied
+
+
+def netlist_with_hbt_off(netlist, header, folder, stem=""):
+    """A copy of the cells whose HBT instances use the copy with 'off', with that copy in front."""
+    instance = re.compile(rf"^(x\S*\s.*?\s){HBT}(\s|$)", re.I)
+    cells = [instance.sub(rf"\g<1>{HBT_OFF}\g<2>", line) for line in Path(netlist).read_text().splitlines()]
+    if cells == Path(netlist).read_text().splitlines():
+        raise SettleError(f"{netlist}: no {HBT} instance")
+    path = Path(folder) / f"{stem}cells_hbt_off.spice"
+    path.write_text("\n".join(["* cells with the HBTs started off, written by measure.settled",
+                                *hbt_off(kit_hbt(header)), *cells, ""]))
+    return path
 
 
 def ngspice(deck, folder):
@@ -143,8 +230,9 @@ def ngspice(deck, folder):
     return text
 
 
-def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="", finals=()):
-    """Power the deck's circuit up from zero, then run the deck seeded with the final node voltages.
+def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="", finals=(), hbt_off=False):
+    """Power the deck's circuit up from zero, then run the deck seeded with the final node voltages,
+    with the HBTs started off if hbt_off is set.
 
     Returns the deck's log. The files are named settle.*, seeded.* with the stem in front, so two
     decks can share a folder."""
@@ -154,21 +242,32 @@ def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="
 
     # power-up from zero
     settle = folder / f"{stem}settle.sp"
-    for method in POWER_UP_METHODS:
-        settle.write_text(power_up_deck(top, method, until, stem, temp, finals))
+    for number, (method, step) in enumerate(POWER_UP_RUNS, 1):
+        settle.write_text(power_up_deck(top, method, until, stem, temp, finals, step))
         try:
             ngspice(settle, folder)
             break
         except SettleError as error:
-            if method == POWER_UP_METHODS[-1] or "Timestep too small" not in str(error):
+            if number == len(POWER_UP_RUNS) or "Timestep too small" not in str(error):
                 raise
-            print(f"settled: power-up with method={method} stopped on a time step, retried with "
-                  f"method={POWER_UP_METHODS[-1]}", file=sys.stderr)
+            print(f"settled: power-up with method={method} at a {step} maximum step stopped on a time step, "
+                  f"retried with method={POWER_UP_RUNS[number][0]} at {POWER_UP_RUNS[number][1]}", file=sys.stderr)
     values = final_values(folder / f"{stem}settle.raw")
 
     # the deck itself, seeded
+    started = top
+    if hbt_off:
+        started = [top[0], top[1], f".include {netlist_with_hbt_off(netlist, header, folder, stem)}", *top[3:]]
     seeded = folder / f"{stem}seeded.sp"
-    seeded.write_text(seeded_deck(top, control, values, finals))
+    seeded.write_text(seeded_deck(started, control, values, finals))
+    try:
+        return ngspice(seeded, folder)
+    except SettleError as error:
+        if not any(text in str(error) for text in OPERATING_POINT_LOST):
+            raise
+        print(f"settled: {seeded.name} lost its operating point ({error}); retried with the kit's HBTs and "
+              f"{SEEDED_RETRY}", file=sys.stderr)
+    seeded.write_text(seeded_deck(top, control, values, finals, [SEEDED_RETRY]))
     return ngspice(seeded, folder)
 
 
@@ -181,6 +280,8 @@ def main(argv=None):
     parser.add_argument("deck")
     parser.add_argument("--temp", type=float, help="power up at this temperature instead of the corner's")
     parser.add_argument("--until", default="40u", help="length of the power-up transient")
+    parser.add_argument("--hbt-off", action="store_true",
+                        help="start the HBTs off in the seeded deck (never where a sweep or an unseeded point follows)")
     parser.add_argument("--final", action="append", default=[], metavar="NAME=VECTOR",
                         help="give the deck VECTOR's last value in the power-up as the vector settled_NAME")
     args = parser.parse_args(argv)
@@ -190,7 +291,8 @@ def main(argv=None):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    text = settle_and_run(args.deck, folder, header, netlist, args.temp, args.until, finals=finals)
+    text = settle_and_run(args.deck, folder, header, netlist, args.temp, args.until, finals=finals,
+                          hbt_off=args.hbt_off)
     printed = figures(text)
     if not printed:
         raise SettleError("seeded.sp printed no figure")

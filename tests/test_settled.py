@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from measure.settled import (FAILURE, SettleError, final_option, final_values, last_point, power_up_deck, seconds,
-                             seeded_deck, split_deck)
+from measure.settled import (FAILURE, OPERATING_POINT_LOST, SEEDED_RETRY, SettleError, final_option, final_values,
+                             hbt_off, kit_hbt, last_point, netlist_with_hbt_off, power_up_deck, seconds, seeded_deck,
+                             split_deck)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -75,6 +76,10 @@ def test_power_up_keeps_its_last_100_ns_at_the_usual_step():
     assert not any(line.startswith("save") for line in power_up_deck(["* deck"], "gear", "25u").split("\n"))
 
 
+def test_power_up_takes_its_maximum_step():
+    assert "tran 20n 25u 2.49e-05 100n" in power_up_deck(["* deck"], "gear", "25u", step="100n").split("\n")
+
+
 def test_power_up_shorter_than_its_kept_window_fails():
     with pytest.raises(SettleError):
         power_up_deck(["* deck"], "gear", "50n")
@@ -90,6 +95,18 @@ def test_seeded_deck_gives_the_final_values():
     start = lines.index(".control")
     assert lines[start + 1:start + 4] == ["let settled_low = 0.60068", "let settled_core = 1.83562e-06", "tran 1n 1u"]
     assert lines[-2:] == [".end", ""]
+
+
+def test_seeded_deck_takes_options_after_the_circuit():
+    values = final_values(CASES / "settle_final_raw.txt")
+    lines = seeded_deck(["* deck", "r1 a 0 1k"], [".control", "op", ".endc"], values, (), [SEEDED_RETRY]).split("\n")
+    assert lines[:3] == ["* deck", "r1 a 0 1k", SEEDED_RETRY]
+    assert lines.index(SEEDED_RETRY) < next(i for i, line in enumerate(lines) if line.startswith(".nodeset"))
+
+
+@pytest.mark.parametrize("line", ["Warning: source stepping failed", "Note: Transient op started"])
+def test_lost_operating_point_is_retried(line):
+    assert FAILURE.search(line) and any(text in line for text in OPERATING_POINT_LOST)
 
 
 def test_seeded_deck_without_the_final_vector_fails():
@@ -115,3 +132,44 @@ def test_failed_operating_point_is_a_failure(line):
                                   "vref_peak_mv = 3.2"])
 def test_converged_operating_point_is_no_failure(line):
     assert not FAILURE.search(line)
+
+
+def hbt_header(tmp_path, section="hbt_bcs"):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* bcs\n.lib {CASES / 'hbt_corner' / 'cornerHBT.lib'} {section}\n.temp 85\n")
+    return header
+
+
+def test_kit_hbt_is_read_from_the_corner_in_use(tmp_path):
+    lines = kit_hbt(hbt_header(tmp_path))
+    assert lines[0].split() == [".subckt", "npn13G2", "c", "b", "e", "bn"]
+    assert lines[-1] == ".ends npn13G2"
+
+
+@pytest.mark.parametrize("section", ["hbt_wcs", "hbt_typ"])
+def test_kit_hbt_without_its_corner_or_file_fails(tmp_path, section):
+    with pytest.raises(SettleError):
+        kit_hbt(hbt_header(tmp_path, section))
+
+
+def test_hbt_copy_starts_off_under_its_own_names(tmp_path):
+    lines = hbt_off(kit_hbt(hbt_header(tmp_path)))
+    assert lines[0].startswith(".subckt npn13g2_off c b e bn")
+    assert "Qnpn13G2 c b e s1 t npn13g2_off_vbic dtemp=dtemp m=1 off" in lines
+    assert ".model npn13g2_off_vbic npn" in lines
+    assert "+ re = '12*vbic_re'" in lines
+
+
+def test_cells_use_the_copy(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("X1 a b 0 0 npn13G2 nx=1 selft=0\nxqr1 c c 0 0 npn13G2\nX2 a 0 rppd l=1u w=1u\n")
+    text = netlist_with_hbt_off(cells, hbt_header(tmp_path), tmp_path).read_text().splitlines()
+    assert "X1 a b 0 0 npn13g2_off nx=1 selft=0" in text and "xqr1 c c 0 0 npn13g2_off" in text
+    assert "X2 a 0 rppd l=1u w=1u" in text
+
+
+def test_cells_without_an_hbt_fail(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("X2 a 0 rppd l=1u w=1u\n")
+    with pytest.raises(SettleError):
+        netlist_with_hbt_off(cells, hbt_header(tmp_path), tmp_path)

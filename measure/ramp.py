@@ -1,0 +1,76 @@
+"""Run a transient deck at its own maximum step, and once more at its output step if ngspice stops on a time step.
+
+A run's cost follows its number of time points, and the benches that ramp the supply spend most of
+them after VREF has settled, where a 100 ns step gives the same figures as a 20 ns one. During the
+ramp, the Q2 array of some dice needs steps near 1e-19 s, which is below ngspice's least step (1e-11
+of the maximum) at 100 ns, so such a run stops within the first microsecond and is repeated whole at
+the output step. The deck's tran line gives both: tran TSTEP TSTOP TSTART TMAX.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from measure.settled import SettleError, figures, ngspice, split_deck
+
+TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I)
+
+
+def stepped(control, step=None):
+    """The control block with its one tran line's maximum step set to step, or as written."""
+    lines, found = [], 0
+    for line in control:
+        match = TRAN.match(line)
+        if match:
+            found += 1
+            if step is not None:
+                line = f"{match[1]}{match[2]}{match[3]}{step}{match[5]}"
+        lines.append(line)
+    if found != 1:
+        raise SettleError(f"expected one tran line with a start time and a maximum step, found {found}")
+    return lines
+
+
+def output_step(control):
+    return next(TRAN.match(line)[2] for line in control if TRAN.match(line))
+
+
+def run(deck, folder, header, netlist):
+    """The deck's log, from the run at its maximum step or else from the one at its output step."""
+    folder = Path(folder)
+    circuit, control = split_deck(deck)
+    top = [f"* {Path(deck).stem}", f".include {header}", f".include {netlist}", *circuit]
+    path = folder / "run.sp"
+    path.write_text("\n".join([*top, *stepped(control), ".end", ""]))
+    try:
+        return ngspice(path, folder)
+    except SettleError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        step = output_step(control)
+        print(f"ramp: stopped on a time step, run again at a maximum step of {step}", file=sys.stderr)
+    path.write_text("\n".join([*top, *stepped(control, step), ".end", ""]))
+    return ngspice(path, folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    printed = figures(run(args.deck, folder, header, netlist))
+    if not printed:
+        raise SettleError("run.sp printed no figure")
+    print("\n".join(printed))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SettleError as error:
+        sys.exit(f"ramp: {error}")

@@ -1,0 +1,25 @@
+import pytest
+
+from measure.ramp import output_step, stepped
+from measure.settled import SettleError
+
+CONTROL = [".control", "save v(vref)", "tran 20n 45u 0 100n", "meas tran vref avg v(vref) from=40u to=45u", ".endc"]
+
+
+def test_deck_runs_first_at_its_own_maximum_step():
+    assert stepped(CONTROL) == CONTROL
+
+
+def test_retry_runs_at_the_output_step():
+    assert stepped(CONTROL, output_step(CONTROL))[2] == "tran 20n 45u 0 20n"
+
+
+@pytest.mark.parametrize("line", ["tran 20n 45u", "op"])
+def test_deck_without_a_maximum_step_fails(line):
+    with pytest.raises(SettleError):
+        stepped([".control", line, ".endc"])
+
+
+def test_deck_with_two_transients_fails():
+    with pytest.raises(SettleError):
+        stepped([".control", "tran 20n 45u 0 100n", "tran 20n 10u 0 100n", ".endc"])
