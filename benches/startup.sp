@@ -18,9 +18,10 @@ cloadhigh vrefhigh 0 5p
 set num_threads=1
 save v(vreflow) v(vrefhigh)
 * measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
-tran 20n 60u 0 100n
-meas tran final_low avg v(vreflow) from=58u to=60u
-meas tran final_high avg v(vrefhigh) from=58u to=60u
+* the slowest die settles by about 25 us (ss_3v0_m40c at 85 C), so 40 us leaves 15 us for the final value
+tran 20n 40u 0 100n
+meas tran final_low avg v(vreflow) from=38u to=40u
+meas tran final_high avg v(vrefhigh) from=38u to=40u
 let outside_low = abs(v(vreflow) - final_low) gt 0.01*final_low
 let outside_high = abs(v(vrefhigh) - final_high) gt 0.01*final_high
 let settle_low = 1e6*vecmax(time*outside_low)

@@ -24,10 +24,10 @@ cloadhigh vrefhigh 0 5p
 .control
 set num_threads=1
 save v(vreflow) v(vrefhigh) v(glitch) @n.xlow.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
-* the peak and the rectified shift grow with the maximum step (tt, 0.9 V range, first 4 us of the
-* square: peak 3.158 mV at 0.25 ns, 3.173 mV at 0.5 ns, 3.260 mV at 2 ns), and 2 ns keeps a run well
-* under 10 minutes; the pulse's breakpoints keep the steps inside each edge under 0.5 ns
-tran 0.5n 22u 0 2n
+* the peak grows a little with the maximum step (tt, 0.9 V range: 0.3991 mV at 2 ns, 0.3998 mV at
+* 4 ns, shift -0.269 mV at both), and the pulse's breakpoints keep the steps inside each edge under
+* 0.5 ns whatever the maximum
+tran 0.5n 22u 0 4n
 
 * quiet state against the end of the power-up
 meas tran quiet_low avg v(vreflow) from=1u to=2u

@@ -52,10 +52,12 @@ Operating point of the whole chain
    ngspice's operating point does not converge on the chain from a cold start: Newton fails, gmin and source stepping fail, and the pseudo-transient stops with 'timestep too small'. A transient from a supply ramp settles without trouble. The AC and DC benches therefore run through ``measure/settled.py``, which powers the deck's circuit up from zero and gives the settled node voltages to the deck as ``.nodeset`` lines. The supplies of those benches carry a DC value and a ramp, so the transient ramps and the operating point uses the DC value.
 
 Supply glitch from the settled state
-   Powered up from its supply ramp, the supply-glitch bench needed 34 us at a fixed 0.5 ns step and took about 14 minutes a corner, yet held the square wave for only 4 us, while the rectified shift of VREF's mean settles about 6 us after the square starts. The bench now runs through ``measure/settled.py``, which gives the parameter ``settled`` the value 0 in the power-up and 1 in the deck's own run, so the supply ramps from zero only in the power-up and the square runs only in the seeded run, for 20 us. The operating point at ff_3v6_85c fails gmin stepping from the nodesets and converges in source stepping, so the bench compares VREF at the operating point and over the microsecond before the square, and the core current there, with the last values of the power-up (``--final``), and prints no figure when they differ by more than 0.1 mV or 0.1%. The differences read below 0.02 mV and 0.003% at the three corners. ``measure/settled.py`` also fails a run whose log shows failed source stepping or a transient operating point.
+   Powered up from its supply ramp, the supply-glitch bench needed 34 us at a fixed 0.5 ns step and took about 14 minutes a corner, yet held the square wave for only 4 us, while the rectified shift of VREF's mean settles about 6 us after the square starts. The bench now runs through ``measure/settled.py``, which gives the parameter ``settled`` the value 0 in the power-up and 1 in the deck's own run, so the supply ramps from zero only in the power-up and the square runs only in the seeded run, for 20 us. The bench compares VREF at the operating point and over the microsecond before the square, and the core current there, with the last values of the power-up (``--final``), and prints no figure when they differ by more than 0.1 mV or 0.1%. The differences read below 0.02 mV and 0.003% at the three corners. ``measure/settled.py`` also fails a run whose log shows failed source stepping or a transient operating point.
 
 Maximum step under the supply square wave
    The peak and the rectified shift grow with the maximum time step. At tt_3v3_27c on the 0.9 V range, over the first 4 us of the square, the peak read 3.158 mV at a 0.25 ns maximum step, 3.173 mV at 0.5 ns, 3.208 mV at 1 ns, 3.260 mV at 2 ns and 3.307 mV at 5 ns, and the mean from 2 us to 4 us into the square -2.534, -2.550, -2.587, -2.644 and -2.698 mV. Tightening ``trtol`` to 0.5 at a 5 ns maximum step matched 0.5 ns but cost as much. At 1 ns a run took 6.7 to 9.9 minutes a corner on the shared machine, so the bench takes 2 ns (5.2 to 7.6 minutes), which reads the peak 0.05 to 0.07 mV and the shift 0.05 to 0.08 mV larger than 1 ns at the three corners. The breakpoints of the pulse source keep every step inside an edge under 0.5 ns, and the bench checks that.
+
+   Those figures were taken on the drawn core before its routing kept avdd away from the bandgap inputs, where the shift was ten times larger. On the core as now drawn, at tt_3v3_27c on the 0.9 V range over the whole 20 us square, the peak read 0.3991 mV at 2 ns and 0.3998 mV at 4 ns, and the shift -0.269 mV at both, so the bench now takes 4 ns, which saves about a quarter of the run.
 
 KLU and nodesets on source-only nodes
    KLU cannot add a matrix element for a ``.nodeset`` on a node that only voltage sources touch, so it warns that 'the needed element doesn't exist in the matrix', and the analysis then stops with 'out of memory'. The node between the glitch bench's two supply sources is therefore loaded with 1 kOhm.

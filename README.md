@@ -49,7 +49,7 @@ Every MOS device lies inside the hv model card's range: fingers of at most 10 um
 
 The core is drawn by `layout/bgcore.py` (KLayout Python, run with `$PYTHON_EXE`) from the kit's PCells and the npn13G2 cell of `sg13g2_pr.gds`. The HBTs form a 20 by 20 array of cells: Q1 in the centre site of 6 by 6, Q2 in the eight sites around it, each site fed by one via stack, and a ring of 76 dummies. R1a and R1b are interleaved about R0 with dummies at the ends, M1, M2 and M3 are placed ABCCBA, and the amplifier's input pair, folding sinks and mirror loads are common-centroid groups with dummies at the ends of each row. Every group has a guard ring, and the nine ports are labelled on Metal3 in the top cell.
 
-Nets that leave a group run in a channel beside it to a vertical Metal3 spine between the two columns. The routing keeps supply steps away from the bandgap inputs, because a step that reaches `va` and `vb` unevenly shifts the mean of VREF. `va` and `vb` have spines of equal length, each between two avss lines, and `vg` and `vamp`, which follow avdd, run between two avdd lines over an avdd plate on Metal1. In every channel the avdd, `vg` and `vamp` tracks come first and the `va` and `vb` tracks last, each set apart from the other tracks by a spare track. The hold capacitor sits in an NWell tied to its avdd plate, so its bottom plate (`vg`) faces avdd rather than the substrate. The Miller capacitor stays over the substrate, because its bottom plate (`o1`) coupled to avdd lowered the supply rejection from 10 kHz up. The mirror row has the drain-side units of M1, M2 and M3 nearest the spines, and the tail source of the amplifier starts its row, so that the cascode sources and the tail cross little of the avdd well.
+Nets that leave a group run in a channel beside it to a vertical Metal3 spine between the two columns. The routing keeps supply steps away from the bandgap inputs, because a step that reaches `va` and `vb` unevenly shifts the mean of VREF. `va` and `vb` have spines of equal length, each between two avss lines, and `vg` and `vamp`, which follow avdd, run between two avdd lines over an avdd plate on Metal1. In every channel the avdd, `vg` and `vamp` tracks come first and the `va` and `vb` tracks last, each set apart from the other tracks by a spare track. The hold capacitor sits in an NWell tied to its avdd plate, so its bottom plate (`vg`) faces avdd rather than the substrate. The narrow rppd of the iref gate's filter is folded in an NWell of its own, tied to avdd, so the filtered gate couples to avdd rather than to the substrate. The Miller capacitor stays over the substrate, because its bottom plate (`o1`) coupled to avdd lowered the supply rejection from 10 kHz up. The mirror row has the drain-side units of M1, M2 and M3 nearest the spines, and the tail source of the amplifier starts its row, so that the cascode sources and the tail cross little of the avdd well.
 
 ![bgcore layout](doc/bgcore_layout.png)
 
@@ -124,7 +124,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | Fault | Patch | Caught by |
 |---|---|---|
 | the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
-| the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees |
+| the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees. At ss_3v0_m40c and tt_3v3_27c the latched chain's operating point is found only on the settling script's repeat with 10 TOhm on every node (design notes, Simulation) |
 | the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 0.733 against 0.66 to 0.673) |
 
 Sauref has no clocked logic. The range pin drives a transistor-level level shifter inside `rangenet`, which the benches simulate as transistors, so there is no logic and no logic fault.
