@@ -16,18 +16,39 @@ save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 * fell back to a full operating point from the junction start, which landed in the zero-current or
 * another false state, so the sweep has room to stay on the powered-up solution
 option itl2=1000
-* each point re-evaluates every device at its temperature; on a 5 C grid the box read 9.498 ppm/C
-* against 9.457 on 2.5 C (tt, sample 1), a difference at the solver's tolerance
-dc temp -40 85 5
+* each point re-evaluates every device at its temperature, so the sweep takes 12.5 C steps and a
+* parabola through each extreme and its neighbours gives the peak that falls between two points
+dc temp -40 85 12.5
 let vr = v(vref)
-* 27 C lies between the points at 25 C and 30 C
-let nominal = vr[13] + 0.4*(vr[14] - vr[13])
-let box = 1e6*(vecmax(vr) - vecmin(vr))/(nominal*125)
+let index = vector(length(vr))
+let last = length(vr) - 2
+let top = max(1, min(last, vecmax(index*(vr ge vecmax(vr)))))
+let bottom = max(1, min(last, vecmax(index*(vr le vecmin(vr)))))
+let top_before = top - 1
+let top_after = top + 1
+let bottom_before = bottom - 1
+let bottom_after = bottom + 1
+
+* vertex of y0, y1, y2 at -1, 0, 1 step: y1 - lean^2/(2 bend), used only inside those steps
+let bend = vr[$&top_before] - 2*vr[$&top] + vr[$&top_after]
+let lean = (vr[$&top_after] - vr[$&top_before])/2
+let inside = (bend lt 0)*(abs(lean) le -bend)
+let vertex = vr[$&top] - lean*lean/(2*(bend - (bend ge 0)))
+let highest = vecmax(vr) + inside*max(vertex - vecmax(vr), 0)
+let bend = vr[$&bottom_before] - 2*vr[$&bottom] + vr[$&bottom_after]
+let lean = (vr[$&bottom_after] - vr[$&bottom_before])/2
+let inside = (bend gt 0)*(abs(lean) le bend)
+let vertex = vr[$&bottom] - lean*lean/(2*(bend + (bend le 0)))
+let lowest = vecmin(vr) - inside*max(vecmin(vr) - vertex, 0)
+
+* 27 C lies between the points at 22.5 C and 35 C
+let nominal = vr[5] + 0.36*(vr[6] - vr[5])
+let box = 1e6*(highest - lowest)/(nominal*125)
 let core = 1e6*16/5.5*abs(@n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
-let core_nominal = core[13] + 0.4*(core[14] - core[13])
+let core_nominal = core[5] + 0.36*(core[6] - core[5])
 let core_least = vecmin(core)
 let cold = vr[0]
-let hot = vr[25]
+let hot = vr[10]
 set wr_singlescale
 wrdata drift_curve.txt vr
 echo "box_ppm = $&box"

@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 save v(toplow) v(tophigh) v(vtaplow) v(vtaphigh) v(vreflow) v(vrefhigh) v(vtapsweep)
 op
-dc temp -40 85 2.5
+dc temp -40 85 5
 wrdata blocks_temp.txt v(toplow) v(tophigh) v(vtaplow) v(vtaphigh) v(vreflow) v(vrefhigh)
 dc vsweep 0 $&logic 0.002
 wrdata blocks_range.txt v(vtapsweep)

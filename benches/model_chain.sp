@@ -29,7 +29,7 @@ set num_threads=1
 save v(vreflow) v(vrefhigh) v(valow) v(vahigh) v(vtaplow) v(vtaphigh) v(ireflow) v(irefhigh) i(vireflow) i(virefhigh) i(vibiaslow) i(vibiashigh)
 * room for Newton at each step, so that the sweep stays on the powered-up solution (see drift.sp)
 option itl2=1000
-dc temp -40 85 2.5
+dc temp -40 85 5
 let core_low = 1e6*16/5.5*i(vibiaslow)
 let core_least = vecmin(core_low)
 echo "core_least_ua = $&core_least"

@@ -3,9 +3,9 @@ Datasheet figures
 
 These figures characterise the whole chain where the specification sets no limit. Every run simulates the drawn core from its extraction (``build/extracted/bgcore_core.spice``), with startup, rangenet and buffer as schematic, at the three locked corners. Each bench powers the chain up in a transient and starts its analysis from the node voltages at the end (``measure.settled``). The noise runs use ngspice's sparse solver, because KLU breaks the noise analysis, so they have a configuration of their own (``datasheet/datasheet.toml``). The regulation runs use KLU (``datasheet/regulation.toml``), as the sign-off does, because under the sparse solver the load bench's operating point fell into the core's zero-current state at ss_3v0_m40c. A run whose core current lies outside 4.4 uA to 6.6 uA is counted as failed.
 
-This file was written by ``make datasheet`` on 2026-12-25, on commit 1910877, in 29.9 minutes. That target runs ``signoff sim datasheet/datasheet.toml noise -j 2 --samples 0 --out build/datasheet`` and ``signoff sim datasheet/regulation.toml line_regulation load_regulation -j 2 --samples 0 --out build/datasheet`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0 and 0. Min and max are taken over the corners, and the corner of each is given in parentheses.
+This file was written by ``make datasheet`` on 2026-12-26, on commit 815c547, in 46.5 minutes. That target runs ``signoff sim datasheet/datasheet.toml noise -j 2 --samples 0 --out build/datasheet`` and ``signoff sim datasheet/regulation.toml line_regulation load_regulation -j 2 --samples 0 --out build/datasheet`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0 and 1. Min and max are taken over the corners, and the corner of each is given in parentheses.
 
-The operating point needed gmin or source stepping, or ngspice's transient op, in line_regulation at ff_3v6_85c, load_regulation at ff_3v6_85c. The core current beside those figures shows whether the chain came up.
+The operating point needed gmin or source stepping, or ngspice's transient op, in line_regulation at ff_3v6_85c. The core current beside those figures shows whether the chain came up.
 
 Corners
 -------
@@ -55,39 +55,39 @@ The noise analysis runs from 0.1 Hz to 10 MHz at VREF, loaded with 100 kOhm and 
    * - noise density at 1 kHz, 0.6 V range
      - ``range06_nv_1khz``
      - nV/rtHz
-     - 412.2 (ss_3v0_m40c)
-     - 469.6
-     - 512.5 (ff_3v6_85c)
+     - 443.2 (ss_3v0_m40c)
+     - 494.4
+     - 532.2 (ff_3v6_85c)
    * - noise density at 1 kHz, 0.9 V range
      - ``range09_nv_1khz``
      - nV/rtHz
-     - 614.5 (ss_3v0_m40c)
-     - 699.9
-     - 763.8 (ff_3v6_85c)
+     - 661.3 (ss_3v0_m40c)
+     - 737.4
+     - 793.5 (ff_3v6_85c)
    * - 0.1 Hz to 10 Hz noise, 0.6 V range
      - ``range06_uv_rms``
      - uV rms
-     - 30.62 (ss_3v0_m40c)
-     - 32.98
-     - 34.59 (ff_3v6_85c)
+     - 29.7 (ss_3v0_m40c)
+     - 31.65
+     - 32.85 (ff_3v6_85c)
    * - 0.1 Hz to 10 Hz noise, 0.9 V range
      - ``range09_uv_rms``
      - uV rms
-     - 45.58 (ss_3v0_m40c)
-     - 49.03
-     - 51.38 (ff_3v6_85c)
+     - 44.19 (ss_3v0_m40c)
+     - 47.03
+     - 48.75 (ff_3v6_85c)
    * - 0.1 Hz to 10 Hz noise, 0.6 V range, 6.6 times rms
      - ``range06_uv_pp``
      - uV p-p
-     - 202.1 (ss_3v0_m40c)
-     - 217.6
-     - 228.3 (ff_3v6_85c)
+     - 196 (ss_3v0_m40c)
+     - 208.9
+     - 216.8 (ff_3v6_85c)
    * - 0.1 Hz to 10 Hz noise, 0.9 V range, 6.6 times rms
      - ``range09_uv_pp``
      - uV p-p
-     - 300.8 (ss_3v0_m40c)
-     - 323.6
-     - 339.1 (ff_3v6_85c)
+     - 291.7 (ss_3v0_m40c)
+     - 310.4
+     - 321.8 (ff_3v6_85c)
    * - share of the rppd unit at the 0.6 V tap at 1 kHz
      - ``range06_rppd_nv_1khz``
      - nV/rtHz
@@ -103,9 +103,9 @@ The noise analysis runs from 0.1 Hz to 10 MHz at VREF, loaded with 100 kOhm and 
    * - core branch current
      - ``core_ua``
      - uA
-     - 4.921 (ss_3v0_m40c)
-     - 5.34
-     - 5.837 (ff_3v6_85c)
+     - 4.922 (ss_3v0_m40c)
+     - 5.342
+     - 5.841 (ff_3v6_85c)
 
 Line regulation
 ---------------
@@ -124,33 +124,33 @@ One chain on each range, loaded with 100 kOhm, is powered up at avdd of 3.0 V, a
    * - VREF change over avdd from 3.0 V to 3.6 V, 0.6 V range
      - ``range06_uv_per_v``
      - uV/V
-     - -25.7 (ff_3v6_85c)
-     - 2.364
-     - 30.14 (ss_3v0_m40c)
+     - 120 (ff_3v6_85c)
+     - 124.5
+     - 124.5 (tt_3v3_27c)
    * - VREF change over avdd from 3.0 V to 3.6 V, 0.9 V range
      - ``range09_uv_per_v``
      - uV/V
-     - -46.84 (ff_3v6_85c)
-     - -2.666
-     - 39.63 (ss_3v0_m40c)
+     - 171.8 (ff_3v6_85c)
+     - 180.6
+     - 180.6 (tt_3v3_27c)
    * - VREF spread over avdd of 3.0 V, 3.3 V and 3.6 V, 0.6 V range
      - ``range06_spread_uv``
      - uV
-     - 25.79 (ss_3v0_m40c)
-     - 25.89
-     - 38.76 (ff_3v6_85c)
+     - 72 (ff_3v6_85c)
+     - 74.72
+     - 74.72 (tt_3v3_27c)
    * - VREF spread over avdd of 3.0 V, 3.3 V and 3.6 V, 0.9 V range
      - ``range09_spread_uv``
      - uV
-     - 37.32 (ss_3v0_m40c)
-     - 38.89
-     - 60.93 (ff_3v6_85c)
+     - 103 (ff_3v6_85c)
+     - 108.4
+     - 108.4 (tt_3v3_27c)
    * - least core branch current over the sweep, both chains
      - ``core_least_ua``
      - uA
-     - 4.921 (ss_3v0_m40c)
-     - 5.34
-     - 5.837 (ff_3v6_85c)
+     - 4.922 (ss_3v0_m40c)
+     - 5.341
+     - 5.84 (ff_3v6_85c)
 
 Load regulation
 ---------------
@@ -169,45 +169,47 @@ A current sink beside the 100 kOhm load is swept by 10% of the nominal load curr
    * - output impedance at 1 Hz, small signal, 0.6 V range
      - ``range06_zout_ohm``
      - Ohm
-     - 0.072 (ss_3v0_m40c)
-     - 0.08363
-     - 0.1095 (ff_3v6_85c)
+     - 0.07199 (ss_3v0_m40c)
+     - 0.0836
+     - 0.0836 (tt_3v3_27c)
    * - output impedance at 1 Hz, small signal, 0.9 V range
      - ``range09_zout_ohm``
      - Ohm
-     - 0.05607 (ss_3v0_m40c)
-     - 0.05991
-     - 0.0684 (ff_3v6_85c)
+     - 0.05606 (ss_3v0_m40c)
+     - 0.05989
+     - 0.05989 (tt_3v3_27c)
    * - output resistance, load 6 uA plus and minus 0.6 uA, 0.6 V range
      - ``range06_rout_ohm``
      - Ohm (uV/uA)
-     - 0.06921 (ss_3v0_m40c)
-     - 0.08214
-     - 0.1119 (ff_3v6_85c)
+     - 0.07051 (ss_3v0_m40c)
+     - 0.07721
+     - 0.07721 (tt_3v3_27c)
    * - output resistance, load 9 uA plus and minus 0.9 uA, 0.9 V range
      - ``range09_rout_ohm``
      - Ohm (uV/uA)
-     - 0.0492 (ss_3v0_m40c)
-     - 0.06295
-     - 0.07058 (ff_3v6_85c)
+     - 0.05265 (ss_3v0_m40c)
+     - 0.05902
+     - 0.05902 (tt_3v3_27c)
    * - VREF change over the 1.2 uA step, 0.6 V range
      - ``range06_change_uv``
      - uV
-     - -0.1343 (ff_3v6_85c)
-     - -0.09857
-     - -0.08306 (ss_3v0_m40c)
+     - -0.09265 (tt_3v3_27c)
+     - -0.09265
+     - -0.08461 (ss_3v0_m40c)
    * - VREF change over the 1.8 uA step, 0.9 V range
      - ``range09_change_uv``
      - uV
-     - -0.127 (ff_3v6_85c)
-     - -0.1133
-     - -0.08856 (ss_3v0_m40c)
+     - -0.1062 (tt_3v3_27c)
+     - -0.1062
+     - -0.09478 (ss_3v0_m40c)
    * - core branch current
      - ``core_ua``
      - uA
-     - 4.921 (ss_3v0_m40c)
-     - 5.34
-     - 5.837 (ff_3v6_85c)
+     - 4.922 (ss_3v0_m40c)
+     - 5.342
+     - 5.342 (tt_3v3_27c)
+
+The run failed at ff_3v6_85c (the command of bench load_regulation had not finished after 30 minutes (patience = 3 triples every time-out)).
 
 Area
 ----
@@ -221,11 +223,11 @@ The bounding box of the top cell ``bgcore`` in ``build/gds/bgcore.gds``, as draw
      - Value
      - Unit
    * - width
-     - 360.7
+     - 421.2
      - um
    * - height
-     - 339.5
+     - 447.8
      - um
    * - area
-     - 1.224e+05
+     - 1.886e+05
      - um2

@@ -88,7 +88,7 @@ Operating point of the extracted core at ff
 Temperature sweep of the extracted core
    On the extracted core, the drift bench's DC sweep from -40 C to 85 C fell into the core's zero-current solution on a few dice and came back later, which read over 15000 ppm/C (ss_3v0_m40c sample 21 with 2.5 C steps; with 1 C steps the nominal ff_3v6_85c sweep and three samples). ngspice starts each step of a DC sweep from the last point with at most ``itl2`` Newton iterations (50 by default) and, when they run out, recomputes a full operating point from the junction start, which need not find the powered-up solution. At ff_3v6_85c the sweep came back into a third, false state, 1.85 mV below the powered-up one, which the transient of the accuracy bench never reaches (0.59616 V against 0.59801 V at 85 C). With ``option itl2=1000`` in the deck, the sweep stays on the powered-up solution: VREF at 85 C equals the accuracy bench's 0.59801 V at ff_3v6_85c, and the 30 samples at ss_3v0_m40c read 8.1 to 44.5 ppm/C with no step between neighbouring points above 0.12 mV.
 
-   The sweep now takes 5 C steps. Each point evaluates every device at its temperature, so the cost follows the points, and at tt (sample 1) the box read 9.498 ppm/C against 9.457 ppm/C on 2.5 C steps. Both grids share the points at multiples of 5 C, so the difference is the continuation's tolerance of a few microvolts, not the grid.
+   The sweep now takes 12.5 C steps. Each point evaluates every device at its temperature, so the cost follows the points (26 points took 13 s, 11 points 5 s). The box takes each extreme from a parabola through the extreme point and its two neighbours where the vertex falls between them, and from the points themselves otherwise. On six runs of the CI run of commit 815c547 (three nominal corners and samples 20 and 7 at tt, 20 at ss_3v0_m40c, 21 at ff_3v6_85c), the box read within 0.2 ppm/C of the 5 C grid, above it on two and below on four. The two grids share VREF at -40 C and 85 C, and the difference is the continuation's tolerance of about 15 uV, which reaches the same order on either grid. The model bench's chain, block and model sweeps take 5 C steps for the same reason, and the model row read 0.508 mV against 0.520 mV at tt_3v3_27c.
 
 Supply edges rectified by the drawn core
    Under a 100 mV, 20 MHz supply square with 1 ns edges, the extracted core moved the mean of VREF on the 0.9 V range by -2.29 mV at tt and -3.16 mV at ss_3v0_m40c, and VREF peaked 3.18 mV and 3.76 mV off its quiet value, against -0.33 mV and -0.51 mV of shift with the core as schematic. These runs started from the settled state and held the square for 14 us. Copies of the extracted netlist with one group of coupling capacitors removed located the path at tt, with the square held for 8 us. Without every capacitor on avdd, ``vg`` and ``vamp`` the shift fell to -0.42 mV, and without any wiring capacitor to -0.12 mV. Within that group, ``vg`` and ``vamp`` to ``va`` and ``vb`` (26 fF on ``vb``, 9 fF on ``va``) accounted for 1.15 mV, of which the 17.9 fF from ``vg`` to ``vb`` on neighbouring spines gave 0.57 mV. Avdd to the source of the M1 cascode (23 fF, against 5.6 fF on that of M2) gave 0.47 mV, and avdd to the amplifier tail gave 0.18 mV. Removing the 140 fF from avdd to ``vg``, the 95 fF from avdd to the amplifier's ``db`` and ``o1``, or the 98.7 fF from ``va`` to avss left the shift as it was or made it larger. The routing now keeps the nets that follow avdd away from the bandgap inputs (Layout, in the README). The extracted core then moves the mean by -0.44 mV at tt and -0.63 mV at ss_3v0_m40c, with peaks of 1.17 mV and 1.22 mV. The least supply rejection at VREF between 1 kHz and 10 MHz on the 0.9 V range rose from 25.3 dB to 30.8 dB at tt (33.8 dB as schematic). With the Miller capacitor also in the avdd well, the peaks were 0.91 mV and 0.98 mV, but the rejection at 10 kHz fell from 68.0 dB to 66.6 dB at tt, against 72.0 dB with it over the substrate.

@@ -248,7 +248,7 @@ def model_deck(header, card, osdi):
             "nlow avdd 0 0 vreflow sauref_fit", "rloadlow vreflow 0 100k", "cloadlow vreflow 0 5p",
             "nhigh avdd 0 vdl vrefhigh sauref_fit", "rloadhigh vrefhigh 0 100k", "cloadhigh vrefhigh 0 5p",
             ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale",
-            "dc temp -40 85 2.5", "wrdata model_temp.txt v(vreflow) v(vrefhigh)",
+            "dc temp -40 85 5", "wrdata model_temp.txt v(vreflow) v(vrefhigh)",
             "ac dec 10 10 100meg", "wrdata model_ac.txt v(vreflow) v(vrefhigh)",
             ".endc"]
 
@@ -284,7 +284,7 @@ def main():
         raise ModelError("psrr_ac printed no core_ua")
     core_ua = float(printed["core_ua"])
 
-    sweep = read_table(folder / "model_chain.txt", 12, least_rows=40)
+    sweep = read_table(folder / "model_chain.txt", 12, least_rows=20)
     temp_c = sweep[:, 0]
     temp_k = temp_c + 273.15
     vref_low, vref_high, vbe, vbe_high = sweep[:, 1], sweep[:, 2], sweep[:, 3], sweep[:, 4]
@@ -299,7 +299,7 @@ def main():
     # range network and buffer from the core's currents
     run_deck(folder, "blocks", block_deck("model_blocks.sp", header, netlist,
                                          {"iref": iref_corner, "ibias": ibias_corner}))
-    blocks = read_table(folder / "blocks_temp.txt", 6, least_rows=40)
+    blocks = read_table(folder / "blocks_temp.txt", 6, least_rows=20)
     if not np.allclose(blocks[:, 0], temp_c):
         raise ModelError("the block sweep and the chain sweep have different temperatures")
     top_low, top_high, tap_low, tap_high, out_low, out_high = blocks[:, 1:].T
@@ -359,7 +359,7 @@ def main():
 
     # the model
     run_deck(folder, "model", model_deck(header, card, osdi))
-    model_temp = read_table(folder / "model_temp.txt", 2, least_rows=40)
+    model_temp = read_table(folder / "model_temp.txt", 2, least_rows=20)
     if not np.allclose(model_temp[:, 0], temp_c):
         raise ModelError("the model's sweep and the chain's have different temperatures")
     error_mv = 1e3 * max(largest_gap(model_temp[:, 1], vref_low), largest_gap(model_temp[:, 2], vref_high))
