@@ -3,7 +3,7 @@ Crossings
 
 The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones with fast passives at the high supply and hot. The specification's ranges also allow the crossings below, where a block can stop working although every locked corner passes. Each block's shortest bench is run once at each crossing, outside CI, and held to every locked and project row on its figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached 3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, supply and passives.
 
-The figures below come from the extracted netlist of bgcore and from the schematics of startup, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on the working tree of commit 19e093d, with uncommitted changes in ``circuits/``, in 4.9 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 7 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
+The figures below come from the extracted netlist of bgcore and from the schematics of startup, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit 89bf741, in 16.2 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 2 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
 
 Corners
 -------
@@ -248,53 +248,53 @@ Start-up
      - 0.9 V settle (us)
      - Status
    * - ss_3v0_m40c
-     - 18.34
+     - 18.27
      - 0.4119
-     - 7.736e-07
-     - 18.04
-     - 18.34
+     - 2.673e-05
+     - 17.97
+     - 18.27
      - met
    * - ff_3v0_85c
-     - 19.18
+     - 19.1
      - 0.2767
-     - 3.623e-06
-     - 18.98
-     - 19.18
+     - 3.608e-06
+     - 18.89
+     - 19.1
      - met
    * - ss_3v0_85c
-     - 24.82
-     - 0.6453
-     - 2.391e-07
-     - 24.52
-     - 24.82
+     - 24.81
+     - 0.6442
+     - 0.0004994
+     - 24.51
+     - 24.81
      - met
    * - ss_bcs_3v0_m40c
      - 14.83
      - 0.2199
-     - -2.348e-07
+     - -2.766e-07
      - 14.63
      - 14.83
      - met
    * - ff_wcs_3v6_85c
-     - 21.05
-     - 0.6752
-     - 5.807e-06
-     - 20.75
-     - 21.05
+     - 20.96
+     - 0.6751
+     - 8.522e-05
+     - 20.66
+     - 20.96
      - met
    * - ff_3v0_m40c
-     - 13.79
+     - 13.74
      - 0.216
-     - -1.217e-07
-     - 13.59
-     - 13.79
+     - 5.028e-06
+     - 13.54
+     - 13.74
      - met
    * - ff_3v6_m40c
-     - 12.32
+     - 12.29
      - 0.2094
-     - -1.767e-06
-     - 12.12
-     - 12.32
+     - -6.153e-07
+     - 12.09
+     - 12.29
      - met
 
 Drift
@@ -310,46 +310,46 @@ Drift
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 19.37
+     - 19.2
      - 0.6025
      - 0.6039
      - 4.824
      - met
    * - ff_3v0_85c
-     - 9.903
+     - 10.08
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ss_3v0_85c
-     - 19.37
+     - 19.2
      - 0.6025
      - 0.6039
      - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 9.988
+     - 10.12
      - 0.5987
      - 0.5983
      - 5.839
      - met
    * - ff_wcs_3v6_85c
-     - 19.88
+     - 19.7
      - 0.6026
      - 0.604
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 9.903
+     - 10.08
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ff_3v6_m40c
-     - 9.671
+     - 9.852
      - 0.5988
      - 0.5984
-     - 5.841
+     - 5.84
      - met
 
 Buffer loop

@@ -3,9 +3,9 @@ Datasheet figures
 
 These figures characterise the whole chain where the specification sets no limit. Every run simulates the drawn core from its extraction (``build/extracted/bgcore_core.spice``), with startup, rangenet and buffer as schematic, at the three locked corners. Each bench powers the chain up in a transient and starts its analysis from the node voltages at the end (``measure.settled``). The noise runs use ngspice's sparse solver, because KLU breaks the noise analysis, so they have a configuration of their own (``datasheet/datasheet.toml``). The regulation runs use KLU (``datasheet/regulation.toml``), as the sign-off does, because under the sparse solver the load bench's operating point fell into the core's zero-current state at ss_3v0_m40c. A run whose core current lies outside 4.4 uA to 6.6 uA is counted as failed.
 
-This file was written by ``make datasheet`` on 2026-12-26, on commit 815c547, in 46.5 minutes. That target runs ``signoff sim datasheet/datasheet.toml noise -j 2 --samples 0 --out build/datasheet`` and ``signoff sim datasheet/regulation.toml line_regulation load_regulation -j 2 --samples 0 --out build/datasheet`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0 and 1. Min and max are taken over the corners, and the corner of each is given in parentheses.
+This file was written by ``make datasheet`` on 2026-12-26, on commit 89bf741, in 17.0 minutes. That target runs ``signoff sim datasheet/datasheet.toml noise -j 2 --samples 0 --out build/datasheet`` and ``signoff sim datasheet/regulation.toml line_regulation load_regulation -j 2 --samples 0 --out build/datasheet`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0 and 0. Min and max are taken over the corners, and the corner of each is given in parentheses.
 
-The operating point needed gmin or source stepping, or ngspice's transient op, in line_regulation at ff_3v6_85c. The core current beside those figures shows whether the chain came up.
+Every operating point converged from the power-up state without stepping.
 
 Corners
 -------
@@ -136,7 +136,7 @@ One chain on each range, loaded with 100 kOhm, is powered up at avdd of 3.0 V, a
    * - VREF spread over avdd of 3.0 V, 3.3 V and 3.6 V, 0.6 V range
      - ``range06_spread_uv``
      - uV
-     - 72 (ff_3v6_85c)
+     - 72.01 (ff_3v6_85c)
      - 74.72
      - 74.72 (tt_3v3_27c)
    * - VREF spread over avdd of 3.0 V, 3.3 V and 3.6 V, 0.9 V range
@@ -171,45 +171,43 @@ A current sink beside the 100 kOhm load is swept by 10% of the nominal load curr
      - Ohm
      - 0.07199 (ss_3v0_m40c)
      - 0.0836
-     - 0.0836 (tt_3v3_27c)
+     - 0.1094 (ff_3v6_85c)
    * - output impedance at 1 Hz, small signal, 0.9 V range
      - ``range09_zout_ohm``
      - Ohm
      - 0.05606 (ss_3v0_m40c)
      - 0.05989
-     - 0.05989 (tt_3v3_27c)
+     - 0.06835 (ff_3v6_85c)
    * - output resistance, load 6 uA plus and minus 0.6 uA, 0.6 V range
      - ``range06_rout_ohm``
      - Ohm (uV/uA)
-     - 0.07051 (ss_3v0_m40c)
-     - 0.07721
-     - 0.07721 (tt_3v3_27c)
+     - 0.06734 (ss_3v0_m40c)
+     - 0.08719
+     - 0.1093 (ff_3v6_85c)
    * - output resistance, load 9 uA plus and minus 0.9 uA, 0.9 V range
      - ``range09_rout_ohm``
      - Ohm (uV/uA)
-     - 0.05265 (ss_3v0_m40c)
-     - 0.05902
-     - 0.05902 (tt_3v3_27c)
+     - 0.05201 (ss_3v0_m40c)
+     - 0.06423
+     - 0.06646 (ff_3v6_85c)
    * - VREF change over the 1.2 uA step, 0.6 V range
      - ``range06_change_uv``
      - uV
-     - -0.09265 (tt_3v3_27c)
-     - -0.09265
-     - -0.08461 (ss_3v0_m40c)
+     - -0.1311 (ff_3v6_85c)
+     - -0.1046
+     - -0.08081 (ss_3v0_m40c)
    * - VREF change over the 1.8 uA step, 0.9 V range
      - ``range09_change_uv``
      - uV
-     - -0.1062 (tt_3v3_27c)
-     - -0.1062
-     - -0.09478 (ss_3v0_m40c)
+     - -0.1196 (ff_3v6_85c)
+     - -0.1156
+     - -0.09362 (ss_3v0_m40c)
    * - core branch current
      - ``core_ua``
      - uA
      - 4.922 (ss_3v0_m40c)
      - 5.342
-     - 5.342 (tt_3v3_27c)
-
-The run failed at ff_3v6_85c (the command of bench load_regulation had not finished after 30 minutes (patience = 3 triples every time-out)).
+     - 5.841 (ff_3v6_85c)
 
 Area
 ----

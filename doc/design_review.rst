@@ -147,25 +147,25 @@ Review of the finished specification
    * - U1
      - The least supply rejection at VREF fell to 24.5 to 26.9 dB between 250 and 400 kHz on the extracted core, just above the core loop's crossover, where the loop no longer holds ``vg`` to avdd.
      - harm in use
-     - The second stage runs at 10 uA, so its gm holds ``vg`` to avdd above the loop's bandwidth. M3's gate is ``vg`` through about 370 kOhm and 4 pF to avdd, so iref does not follow what error remains on ``vg`` above about 100 kHz. The tap filter grew from 2.4 pF to 3.2 pF. The layout runs every net that follows avdd between avdd lines (design notes, Core). In the CI run named below: BAND_FIGURES.
-     - ``psrr_band`` (at least 40 dB from 1 Hz to 10 MHz, both ranges, every corner, extracted core) in CIRUN, and ``doc/psrr.png``
+     - The second stage runs at 10 uA, so its gm holds ``vg`` to avdd above the loop's bandwidth. M3's gate is ``vg`` through about 370 kOhm and 4 pF to avdd, so iref does not follow what error remains on ``vg`` above about 100 kHz. The tap filter grew from 2.4 pF to 3.2 pF. The layout runs every net that follows avdd between avdd lines (design notes, Core). In the clean-clone CI run of commit 89bf741, the least rejection from 1 Hz to 10 MHz on the worse range was 43.0 dB at tt_3v3_27c (near 280 kHz), 44.1 dB at ss_3v0_m40c (near 140 kHz) and 41.2 dB at ff_3v6_85c (near 320 kHz). The core loop kept 65.9 to 72.3 degrees of phase margin, and VREF started within 18.3 us at the corners and 18.5 us over the 60 start-up samples.
+     - ``psrr_band`` (at least 40 dB from 1 Hz to 10 MHz, both ranges, every corner, extracted core) in the clean-clone CI run of commit 89bf741, and ``doc/psrr.png``
    * - U2
      - The DC rejection at ff_3v6_85c was 65.4 dB, set by the amplifier's offset moving with avdd.
      - margin thin
-     - The moving offset was the substrate current of the ``o1`` cascode, which saw 0.4 V more drain voltage than its partner. The output device is now sized to the mirror loads' gate voltage, so ``o1`` sits within 20 mV of ``db``. In the CI run: DC_FIGURES. What remains at tt and ss is the start-up replicas' base current, which follows the pull-up's supply dependence (design notes, DC supply rejection at ff).
-     - ``psrr_dc_margin`` (at least 70 dB, every corner) in CIRUN
+     - The moving offset was the substrate current of the ``o1`` cascode, which saw 0.4 V more drain voltage than its partner. The output device is now sized to the mirror loads' gate voltage, so ``o1`` sits within 20 mV of ``db``. In that run the DC rejection on the worse range was 74.8 dB at tt_3v3_27c, 76.6 dB at ss_3v0_m40c and 75.2 dB at ff_3v6_85c. What remains at tt and ss is the start-up replicas' base current, which follows the pull-up's supply dependence (design notes, DC supply rejection at ff).
+     - ``psrr_dc_margin`` (at least 70 dB, every corner) in the clean-clone CI run of commit 89bf741
    * - U3
      - The start-up overshoot reached 4.85% over 30 samples at ss_3v0_m40c against 5%.
      - margin thin
-     - The filter on the iref gate makes VREF rise without overshoot. In the CI run: OVERSHOOT_FIGURES.
-     - ``startup_overshoot_margin`` (at most 4%, every corner) and ``startup_overshoot_margin_mismatch`` (30 samples at ss_3v0_m40c) in CIRUN
+     - The filter on the iref gate makes VREF rise without overshoot. In that run the overshoot stayed below 0.0001% at the three corners and over the 60 start-up samples.
+     - ``startup_overshoot_margin`` (at most 4%, every corner) and ``startup_overshoot_margin_mismatch`` (30 samples at ss_3v0_m40c) in the clean-clone CI run of commit 89bf741
    * - U4
      - The supply-glitch peak was 3.76 mV at ss_3v0_m40c on the extracted core against 0.69 mV as schematic, and the mean of VREF moved by -2.38 mV at tt while the square lasted.
      - harm in use, margin lost in layout
-     - Copies of the extraction with one group of coupling capacitors removed located the path in ``vg`` and ``vamp`` reaching ``vb`` and ``va`` and in avdd reaching one cascode source (design notes, Simulation). The inputs now run between avss lines and the nets that follow avdd between avdd lines. The glitch bench starts from the settled state, holds the square for 20 us and prints the shift of the mean. In the CI run: GLITCH_FIGURES.
-     - ``supply_glitch_margin`` (at most 1.5 mV, every corner, extracted core) in CIRUN
+     - Copies of the extraction with one group of coupling capacitors removed located the path in ``vg`` and ``vamp`` reaching ``vb`` and ``va`` and in avdd reaching one cascode source (design notes, Simulation). The inputs now run between avss lines and the nets that follow avdd between avdd lines. The glitch bench starts from the settled state, holds the square for 20 us and prints the shift of the mean. In that run the peak on the worse range was 0.40 mV at tt_3v3_27c, 0.53 mV at ss_3v0_m40c and 0.42 mV at ff_3v6_85c, and the mean moved by -0.27 mV, -0.41 mV and -0.20 mV.
+     - ``supply_glitch_margin`` (at most 1.5 mV, every corner, extracted core) in the clean-clone CI run of commit 89bf741
    * - U5
      - The crossings ran the core as schematic, held the start-up bench to neither overshoot row, and ran no fast corner when cold. On the extracted core the overshoot exceeded 5% at three cold crossings.
      - project row missed at an allowed condition
-     - The crossings now simulate the core from its extraction with the sign-off's own cells and solver options, hold each bench to every row of ``signoff/sauref.toml`` and its limits on the bench's figures, and run ff at -40 C at 3.0 V and 3.6 V. CROSSING_FIGURES
+     - The crossings now simulate the core from its extraction with the sign-off's own cells and solver options, hold each bench to every row of ``signoff/sauref.toml`` and its limits on the bench's figures, and run ff at -40 C at 3.0 V and 3.6 V. ``make crossings`` at commit 89bf741 met every bound at every crossing. The start-up overshoot stayed below 0.001% (against 5.95% to 6.24% at the three cold crossings before), and the slowest start-up took 24.8 us at ss_3v0_85c.
      - ``make crossings`` (``doc/crossings.rst``)

@@ -78,7 +78,7 @@ Agreement
 
 The bench runs the whole chain on both ranges over -40 to 85 C from a settled power-up, and the model over the same points, and prints the largest difference of VREF (``max_error_mv``, limit 1.5 mV). It also compares the supply rejection at DC and a decade above ``fpole1`` on both ranges (``psrr_gap_db``) and writes both curves to ``psrr_curve.txt`` in its run folder (frequency, transistors on 0.6 V and 0.9 V, model on 0.6 V and 0.9 V, in dB of rejection).
 
-Figures from the model bench in the clean-clone CI run of commit 96311e9 on 2026-12-25, extracted core with startup, rangenet and buffer as schematic:
+Figures from the model bench in the clean-clone CI run of commit 89bf741 on 2026-12-26, extracted core with startup, rangenet and buffer as schematic:
 
 .. list-table::
    :header-rows: 1
@@ -90,30 +90,30 @@ Figures from the model bench in the clean-clone CI run of commit 96311e9 on 2026
      - fpole1 (Hz)
      - core_ua
    * - tt_3v3_27c
-     - 0.507
-     - 0.90
-     - 88.0 / 85.3
-     - 1520
+     - 0.508
+     - 0.20
+     - 78.1 / 74.8
+     - 3524
      - 5.34
    * - ss_3v0_m40c
-     - 0.487
-     - 0.89
-     - 80.0 / 76.7
-     - 5034
+     - 0.488
+     - 0.07
+     - 79.8 / 76.6
+     - 1403
      - 4.92
    * - ff_3v6_85c
-     - 0.520
-     - 1.33
-     - 69.2 / 65.5
-     - 9801
+     - 0.521
+     - 0.21
+     - 78.2 / 75.2
+     - 10050
      - 5.84
 
-Above the decade point the model follows the transistors within about 4 dB up to 100 MHz, except near 2.5 MHz, where the transistors show a notch and the model reads up to 14 dB less rejection.
+Above the decade point the model follows the transistors within about 4 dB up to 100 MHz at nine points in ten, except near 3 MHz, where the transistors show a notch and the model reads up to 10 dB less rejection.
 
 Supply-noise record
 -------------------
 
-``make noise-record`` (run at commit da57847 on 2026-12-25 for the figures below) fits the model at tt_3v3_27c through the model bench and then runs ``measure/noise_record.py`` on the model alone: 10 ms of Gaussian supply noise, 10 mV rms with a flat spectrum up to 1 MHz (an ideal low-pass on white noise from seed 1, sampled every 0.25 us and written as a PWL source), on both ranges with the 100 kOhm and 5 pF load. It prints VREF's rms and peak deviation from its mean, and the rms that the model's own AC gain predicts for the same spectrum.
+``make noise-record`` (run at commit 89bf741 on 2026-12-26 for the figures below) fits the model at tt_3v3_27c through the model bench and then runs ``measure/noise_record.py`` on the model alone: 10 ms of Gaussian supply noise, 10 mV rms with a flat spectrum up to 1 MHz (an ideal low-pass on white noise from seed 1, sampled every 0.25 us and written as a PWL source), on both ranges with the 100 kOhm and 5 pF load. It prints VREF's rms and peak deviation from its mean, and the rms that the model's own AC gain predicts for the same spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -123,12 +123,12 @@ Supply-noise record
      - peak (uV)
      - rms from the AC gain (uV)
    * - 0.6 V
-     - 236
-     - 1002
-     - 248
+     - 49.8
+     - 201
+     - 52.4
    * - 0.9 V
-     - 273
-     - 1150
-     - 285
+     - 56.7
+     - 234
+     - 59.5
 
 The record reads about 5% below the AC prediction, because the PWL source's linear interpolation attenuates the spectrum towards 1 MHz. The record is model only and runs outside CI.

@@ -103,13 +103,13 @@ def range_step(args):
 def supply_glitch(args):
     data = columns(simulate("supply_glitch", TYPICAL) / "supply_glitch_wave.txt")
     time = data[:, 0]
-    quiet = (time >= 2e-6) & (time <= 4e-6)
-    shown = time >= 3e-6
-    if not quiet.any() or time[-1] < 28e-6:
-        raise PlotError("the supply glitch wave does not cover 2 us to 28 us")
+    quiet = (time >= 1e-6) & (time <= 2e-6)
+    shown = time >= 1e-6
+    if not quiet.any() or time[-1] < 21.9e-6:
+        raise PlotError("the supply glitch wave does not cover 1 us to 22 us")
     curves = [(time[shown] * 1e6, 1e3 * (data[shown, k] - data[quiet, k].mean()), label)
               for k, label in ((1, "0.6 V range"), (2, "0.9 V range"))]
-    plot("supply_glitch.png", "time (us), 100 mV square wave at 20 MHz from 4 us",
+    plot("supply_glitch.png", "time (us), 100 mV square wave at 20 MHz from 2 us to 22 us",
          "VREF change (mV)", curves, ran("supply_glitch", TYPICAL))
 
 

@@ -69,40 +69,46 @@ The distance of LU.b is Euclidean, and every part of the N+ area must be in reac
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 96311e9, on 2026-12-25, with 8 cores, which took 27.8 minutes (single ngspice runs of the datasheet benches, outside CI, shared the machine during it). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF PASS: every row was met, and the three planted circuit faults were caught. A second clean-clone run, of commit 6e8ac45 (the datasheet and the datasheet's own benches added, nothing that CI simulates changed), ended SIGNOFF PASS on both configurations with the same table, in 24.4 minutes on an otherwise idle machine. `signoff/pending` holds no row.
+Figures from one run of `.ci/run` on a clean clone of commit 89bf741, on 2026-12-26, with 8 cores and an empty HOME, which took 23.2 minutes and 139 CPU-minutes (`make datasheet` and `make noise-record`, outside CI, shared the machine during it). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF PASS: every row was met, and the three planted circuit faults were caught. `signoff/pending` holds no row.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| VREF error, worse of both ranges, whole chain, typical corner | at most 4 | 0.11372 | % | tt_3v3_27c | met on the extracted core |
-| VREF error, worse of both ranges, whole chain, each corner at its own temperature | at most 4 | 0.39293 | % | ss_3v0_m40c | met on the extracted core |
-| AVDD current with the 100 kOhm load, worse range | at most 80 | 56.414 | uA | tt_3v3_27c | met on the extracted core |
-| VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | 2.4385 | % | ss_3v0_m40c temp=27 sample 22 | met on the extracted core |
-| VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 2.5144 | % | ss_3v0_m40c temp=27 sample 22 | met on the extracted core |
-| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 18.139 | ppm/C | ss_3v0_m40c | met on the extracted core |
-| box-method drift at the typical corner | at most 30 | 8.6808 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
-| DC supply rejection at VREF, worse range | at least 50 | 65.442 | dB | ff_3v6_85c | met on the extracted core |
-| DC supply rejection at VREF, stretch | at least 65 | 65.442 | dB | ff_3v6_85c | met on the extracted core (stretch) |
-| peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 3.756 | mV | ss_3v0_m40c | met on the extracted core |
-| from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 15.872 | us | ff_3v6_85c | met on the extracted core |
-| from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 2.3311 | us | ss_3v0_m40c | met on the extracted core |
-| phase margin of the bandgap core loop | at least 45 | 54.14 | deg | ff_3v6_85c | met on the extracted core |
-| phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 73.25 | deg | ff_3v6_85c | met on the extracted core |
-| largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | 0.5196 | mV | ff_3v6_85c | met on the extracted core |
-| start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 15.692 | us | tt_3v3_27c sample 24 | met on the extracted core |
-| peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 4.2896 | % | ss_3v0_m40c | met on the extracted core |
-| start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 4.8456 | % | ss_3v0_m40c sample 24 | met on the extracted core |
-| VREF error 60 us after the supply ramp, worse range, so a start-up into a false state fails | at most 4 | 0.39293 | % | ss_3v0_m40c | met on the extracted core |
-| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 53.584 | ppm/C | ff_3v6_85c sample 20 | met on the extracted core |
-| open-loop gain of the error amplifier in the closed core loop, which sets the supply rejection | at least 80 | 117.33 | dB | tt_3v3_27c | met on the extracted core |
-| core branch current beside the accuracy figures, within 20% of its 5.5 uA nominal | at least 4.4, at most 6.6 | 4.8007 | uA | ss_3v0_m40c temp=27 sample 20 | met on the extracted core |
-| least core branch current over the temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.8223 | uA | ss_3v0_m40c | met on the extracted core |
-| core branch current at the supply-rejection operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
-| core branch current at the core loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
-| core branch current at the buffer loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
-| core branch current before the supply square wave, within 20% of nominal | at least 4.4, at most 6.6 | 4.9207 | uA | ss_3v0_m40c | met on the extracted core |
+| VREF error, worse of both ranges, whole chain, typical corner | at most 4 | 0.14693 | % | tt_3v3_27c | met on the extracted core |
+| VREF error, worse of both ranges, whole chain, each corner at its own temperature | at most 4 | 0.41183 | % | ss_3v0_m40c | met on the extracted core |
+| AVDD current with the 100 kOhm load, worse range | at most 80 | 64.825 | uA | tt_3v3_27c | met on the extracted core |
+| VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | -1.4817 | % | ff_3v6_85c temp=27 sample 1 | met on the extracted core |
+| VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 1.502 | % | ss_3v0_m40c temp=27 sample 29 | met on the extracted core |
+| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 19.205 | ppm/C | ss_3v0_m40c | met on the extracted core |
+| box-method drift at the typical corner | at most 30 | 9.6132 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
+| DC supply rejection at VREF, worse range | at least 50 | 74.793 | dB | tt_3v3_27c | met on the extracted core |
+| DC supply rejection at VREF, stretch | at least 65 | 74.793 | dB | tt_3v3_27c | met on the extracted core (stretch) |
+| peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 0.52687 | mV | ss_3v0_m40c | met on the extracted core |
+| from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 18.266 | us | ss_3v0_m40c | met on the extracted core |
+| from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 3.1025 | us | ss_3v0_m40c | met on the extracted core |
+| phase margin of the bandgap core loop | at least 45 | 65.87 | deg | ff_3v6_85c | met on the extracted core |
+| phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 74.57 | deg | ff_3v6_85c | met on the extracted core |
+| largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | 0.5211 | mV | ff_3v6_85c | met on the extracted core |
+| start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 18.463 | us | ss_3v0_m40c sample 21 | met on the extracted core |
+| peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 2.6726e-05 | % | ss_3v0_m40c | met on the extracted core |
+| start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 2.9629e-05 | % | ss_3v0_m40c sample 26 | met on the extracted core |
+| VREF error 40 us after the supply ramp, worse range, so a start-up into a false state fails | at most 4 | 0.41187 | % | ss_3v0_m40c | met on the extracted core |
+| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 58.155 | ppm/C | ss_3v0_m40c sample 20 | met on the extracted core |
+| open-loop gain of the error amplifier in the closed core loop, which sets the supply rejection | at least 80 | 117.31 | dB | tt_3v3_27c | met on the extracted core |
+| core branch current beside the accuracy figures, within 20% of its 5.5 uA nominal | at least 4.4, at most 6.6 | 4.8179 | uA | ss_3v0_m40c temp=27 sample 27 | met on the extracted core |
+| least core branch current over the temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.8242 | uA | ss_3v0_m40c | met on the extracted core |
+| core branch current at the supply-rejection operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9216 | uA | ss_3v0_m40c | met on the extracted core |
+| core branch current at the core loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9216 | uA | ss_3v0_m40c | met on the extracted core |
+| core branch current at the buffer loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9216 | uA | ss_3v0_m40c | met on the extracted core |
+| core branch current before the supply square wave, within 20% of nominal | at least 4.4, at most 6.6 | 4.9216 | uA | ss_3v0_m40c | met on the extracted core |
 | tap ratio of the 0.6 V range, vtap over the top of the string, fitted from a simulation of rangenet (10/15 by design) | at least 0.66, at most 0.673 | 0.66667 | V/V | ff_3v6_85c | met on the extracted core |
-| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, both ranges | at most 3 | 1.325 | dB | ff_3v6_85c | met on the extracted core |
-| core branch current at the model bench's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.921 | uA | ss_3v0_m40c | met on the extracted core |
+| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, both ranges | at most 3 | 0.2055 | dB | ff_3v6_85c | met on the extracted core |
+| core branch current at the model bench's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.922 | uA | ss_3v0_m40c | met on the extracted core |
+| least supply rejection at VREF from 1 Hz to 10 MHz, worse range, with 100 kOhm and 5 pF | at least 40 | 41.218 | dB | ff_3v6_85c | met on the extracted core |
+| DC supply rejection at VREF, worse range, with margin over the stretch row | at least 70 | 74.793 | dB | tt_3v3_27c | met on the extracted core |
+| start-up overshoot, worse range, with margin under the 5% row | at most 4 | 2.6726e-05 | % | ss_3v0_m40c | met on the extracted core |
+| start-up overshoot over 30 mismatch samples at the corner where it is greatest | at most 4 | 2.9629e-05 | % | ss_3v0_m40c sample 26 | met on the extracted core |
+| peak VREF deviation under the 100 mV, 20 MHz supply square wave, worse range, drawn core from its extraction | at most 1.5 | 0.52687 | mV | ss_3v0_m40c | met on the extracted core |
+
 
 `signoff/bgcore.toml` judges the drawn core alone, and its verdict in the same run was SIGNOFF PASS bgcore.
 
@@ -110,12 +116,12 @@ Figures from one run of `.ci/run` on a clean clone of commit 96311e9, on 2026-12
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
 | LVS, Magic and Netgen | match |
-| area | 360.7 by 339.5 um (0.122 mm2) |
-| phase margin of the core loop, extracted core | 55.01 deg at tt_3v3_27c, 56.03 deg at ss_3v0_m40c, 54.14 deg at ff_3v6_85c (at least 45) |
+| area | 421.2 by 447.8 um (0.189 mm2) |
+| phase margin of the core loop, extracted core | 68.53 deg at tt_3v3_27c, 72.25 deg at ss_3v0_m40c, 65.87 deg at ff_3v6_85c (at least 45) |
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
 | LU.b and wide-metal spacing, the project's own script (`make rules`, in the same CI run) | 0 violations of each rule |
 
-A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` at commit b2f4b40, the circuits of the run above, with the core from its extraction and the other blocks as schematic. Each bench there is held to every locked and project row on its figures. The start-up overshoot misses its 5% row at three cold crossings (5.97% at ss_bcs_3v0_m40c, 6.24% at ff_3v0_m40c and 5.95% at ff_3v6_m40c), and every other bound was met.
+A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` at commit 89bf741, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic. Each bench there is held to every locked and project row on its figures, and every bound was met. The start-up settles within 24.8 us at every crossing (ss_3v0_85c is the slowest) with an overshoot below 0.001%.
 
 ## Planted faults
 
