@@ -18,7 +18,7 @@ cloadhigh vrefhigh 0 5p
 set num_threads=1
 save v(vreflow) v(vrefhigh)
 * measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
-* the slowest die settles by about 25 us (ss_3v0_m40c at 85 C), so 40 us leaves 15 us for the final value
+* the slowest crossing (ss MOS at 3.0 V and 85 C) settles by about 25 us, so 40 us leaves 15 us for the final value
 tran 20n 40u 0 100n
 meas tran final_low avg v(vreflow) from=38u to=40u
 meas tran final_high avg v(vrefhigh) from=38u to=40u

@@ -8,12 +8,11 @@ the output step. The deck's tran line gives both: tran TSTEP TSTOP TSTART TMAX.
 """
 
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
 
-from measure.settled import SettleError, figures, ngspice, split_deck
+from measure.settled import SettleError, deck_top, ngspice, print_figures, signoff_environment, split_deck
 
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I)
 
@@ -41,7 +40,7 @@ def run(deck, folder, header, netlist):
     """The deck's log, from the run at its maximum step or else from the one at its output step."""
     folder = Path(folder)
     circuit, control = split_deck(deck)
-    top = [f"* {Path(deck).stem}", f".include {header}", f".include {netlist}", *circuit]
+    top = deck_top(deck, header, netlist, circuit)
     path = folder / "run.sp"
     path.write_text("\n".join([*top, *stepped(control), ".end", ""]))
     try:
@@ -59,14 +58,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
     args = parser.parse_args(argv)
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    printed = figures(run(args.deck, folder, header, netlist))
-    if not printed:
-        raise SettleError("run.sp printed no figure")
-    print("\n".join(printed))
+    print_figures(run(args.deck, *signoff_environment()), "run.sp")
 
 
 if __name__ == "__main__":

@@ -211,13 +211,36 @@ def hbt_off(lines):
 def netlist_with_hbt_off(netlist, header, folder, stem=""):
     """A copy of the cells whose HBT instances use the copy with 'off', with that copy in front."""
     instance = re.compile(rf"^(x\S*\s.*?\s){HBT}(\s|$)", re.I)
-    cells = [instance.sub(rf"\g<1>{HBT_OFF}\g<2>", line) for line in Path(netlist).read_text().splitlines()]
-    if cells == Path(netlist).read_text().splitlines():
+    original = Path(netlist).read_text().splitlines()
+    cells = [instance.sub(rf"\g<1>{HBT_OFF}\g<2>", line) for line in original]
+    if cells == original:
         raise SettleError(f"{netlist}: no {HBT} instance")
     path = Path(folder) / f"{stem}cells_hbt_off.spice"
     path.write_text("\n".join(["* cells with the HBTs started off, written by measure.settled",
                                 *hbt_off(kit_hbt(header)), *cells, ""]))
     return path
+
+
+def deck_top(deck, header, netlist, circuit):
+    """The deck's title, the corner's header, the cells and the deck's own circuit lines."""
+    return [f"* {Path(deck).stem}", f".include {header}", f".include {netlist}", *circuit]
+
+
+def signoff_environment():
+    """The run folder, the corner's header and the cells, as signoff gives them to a command bench."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    return folder, header, netlist
+
+
+def print_figures(text, name):
+    """The figures of a deck's log, printed for signoff; a deck that printed none fails."""
+    printed = figures(text)
+    if not printed:
+        raise SettleError(f"{name} printed no figure")
+    print("\n".join(printed))
 
 
 def ngspice(deck, folder):
@@ -238,7 +261,7 @@ def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="
     decks can share a folder."""
     folder = Path(folder)
     circuit, control = split_deck(deck)
-    top = [f"* {Path(deck).stem}", f".include {header}", f".include {netlist}", *circuit]
+    top = deck_top(deck, header, netlist, circuit)
 
     # power-up from zero
     settle = folder / f"{stem}settle.sp"
@@ -257,7 +280,7 @@ def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="
     # the deck itself, seeded
     started = top
     if hbt_off:
-        started = [top[0], top[1], f".include {netlist_with_hbt_off(netlist, header, folder, stem)}", *top[3:]]
+        started = deck_top(deck, header, netlist_with_hbt_off(netlist, header, folder, stem), circuit)
     seeded = folder / f"{stem}seeded.sp"
     seeded.write_text(seeded_deck(started, control, values, finals))
     try:
@@ -287,16 +310,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     finals = [final_option(text) for text in args.final]
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    folder, header, netlist = signoff_environment()
     text = settle_and_run(args.deck, folder, header, netlist, args.temp, args.until, finals=finals,
                           hbt_off=args.hbt_off)
-    printed = figures(text)
-    if not printed:
-        raise SettleError("seeded.sp printed no figure")
-    print("\n".join(printed))
+    print_figures(text, "seeded.sp")
 
 
 if __name__ == "__main__":
