@@ -4,7 +4,11 @@ sauref drift, box method over -40 C to 85 C on the 0.6 V range
 vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
 vrange range 0 0
-xdut avdd 0 vdl range vref sauref
+
+* trim code, 0 unless the trim search sets it
+.param trimcode = 0
+.include trim_pins.spice
+xdut avdd 0 vdl range trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
 rload vref 0 100k
 
 * core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own
@@ -55,6 +59,8 @@ echo "box_ppm = $&box"
 echo "vref27_v = $&nominal"
 echo "vref_cold_v = $&cold"
 echo "vref_hot_v = $&hot"
+echo "vref_high_v = $&highest"
+echo "vref_low_v = $&lowest"
 echo "core_ua = $&core_nominal"
 echo "core_least_ua = $&core_least"
 .endc

@@ -9,7 +9,10 @@ rdl dlsrc vdl 10
 vrange rangesrc 0 pwl(0 0 40u 0 40.001u {vdl})
 rrange rangesrc range 1k
 
-xdut avdd 0 vdl range vref sauref
+* trim code, 0 unless a row sets it
+.param trimcode = 0
+.include trim_pins.spice
+xdut avdd 0 vdl range trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
 rload vref 0 100k
 cload vref 0 5p
 

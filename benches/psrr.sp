@@ -3,10 +3,13 @@ sauref supply rejection at vref, dc and from 1 Hz to 10 MHz, one chain on each r
 
 vsup avdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-xlow avdd 0 vdl 0 vreflow sauref
+* trim code of both chains, 0 unless a row sets it
+.param trimcode = 0
+.include trim_pins.spice
+xlow avdd 0 vdl 0 trim0 trim1 trim2 trim3 trim4 trim5 vreflow sauref
 rloadlow vreflow 0 100k
 cloadlow vreflow 0 5p
-xhigh avdd 0 vdl vdl vrefhigh sauref
+xhigh avdd 0 vdl vdl trim0 trim1 trim2 trim3 trim4 trim5 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 

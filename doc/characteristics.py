@@ -9,6 +9,7 @@ import csv
 import math
 import re
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -16,9 +17,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from crossings.run import list_table  # noqa: E402
 
 CORNERS = ("tt_3v3_27c", "ss_3v0_m40c", "ff_3v6_85c")
-WHERE = re.compile(r"^(?P<corner>\w+)(?: temp=(?P<temp>-?[\d.]+))?(?: sample (?P<sample>\d+))?$")
+WHERE = re.compile(r"^(?P<corner>\w+)(?P<settings>(?: \w+=-?[\d.]+)*)(?: sample (?P<sample>\d+))?$")
+Figure = namedtuple("Figure", "corner sample value unit settings")
 
-# row, parameter, conditions
+# row, parameter, conditions, and which runs or figures of the row where it has several
 TABLE = [
     ("function", "VREF error, worse range", "whole chain from a supply ramp, each corner at its own temperature"),
     ("supply_current", "supply current, load included", "worse range, 100 kOhm load"),
@@ -35,6 +37,18 @@ TABLE = [
     ("model_agreement", "model against transistors, largest VREF difference", "-40 C to 85 C, both ranges"),
     ("model_psrr_gap", "model against transistors, supply rejection difference",
      "at DC and a decade above the amplifier's first pole, both ranges"),
+    ("trim_step", "trim step, least", "27 C and 3.3 V, 0.6 V range, of VREF at code 0", {"pick": min}),
+    ("trim_step", "trim step, greatest", "27 C and 3.3 V, 0.6 V range, of VREF at code 0", {"pick": max}),
+    ("trim_span", "trim span, lesser of the two ends",
+     "VREF at code -32 below and at code 31 above code 0, 27 C and 3.3 V"),
+    ("supply_current_trim", "supply current, load included", "worse range, 100 kOhm load, trim code -32",
+     {"at": {"trimcode": -32}}),
+    ("supply_current_trim", "supply current, load included", "worse range, 100 kOhm load, trim code 31",
+     {"at": {"trimcode": 31}}),
+    ("psrr_band_trim", "least supply rejection, 1 Hz to 10 MHz", "worse range, 100 kOhm and 5 pF, trim code -32",
+     {"at": {"trimcode": -32}}),
+    ("psrr_band_trim", "least supply rejection, 1 Hz to 10 MHz", "worse range, 100 kOhm and 5 pF, trim code 31",
+     {"at": {"trimcode": 31}}),
 ]
 
 # rows over mismatch samples, given as mean and 3 sigma of the samples' own spread
@@ -42,6 +56,9 @@ SPREAD = [
     ("vref_06", "VREF error from 0.6 V, before trim", "27 C"),
     ("vref_09", "VREF error from 0.9 V, before trim", "27 C"),
     ("drift_06_mismatch", "temperature drift, box method", "0.6 V range, -40 C to 85 C"),
+    ("trimmed_27c", "VREF error from 0.6 V, after trim", "27 C and 3.3 V"),
+    ("trimmed_temperature", "VREF error from 0.6 V, after trim, worst over temperature",
+     "-40 C to 85 C at the corner's supply, code found at 27 C"),
 ]
 
 
@@ -66,25 +83,41 @@ def read_values(path):
                 raise FigureError(f"{path}:{number}: cannot read the value '{line['value']}'") from None
             if not match or not math.isfinite(value):
                 raise FigureError(f"{path}:{number}: cannot read '{line['where']}' = {line['value']}")
-            rows.setdefault(line["row"], []).append((match["corner"], match["sample"], value, line["unit"]))
+            settings = {key: float(setting) for key, setting in
+                        (word.split("=") for word in match["settings"].split())}
+            rows.setdefault(line["row"], []).append(
+                Figure(match["corner"], match["sample"], value, line["unit"], settings))
     if not rows:
         raise FigureError(f"{path}: no figures")
     return rows
 
 
-def nominal(rows, name):
-    """Least, typical (tt) and greatest over the corners' nominal runs, and the unit."""
-    entries = [(corner, value, unit) for corner, sample, value, unit in rows.get(name, []) if sample is None]
-    if not entries:
-        raise FigureError(f"row {name} has no nominal figure")
-    values = {corner: value for corner, value, unit in entries}
-    typical = values.get("tt_3v3_27c")
-    return min(values.values()), typical, max(values.values()), entries[0][2], len(values)
+def nominal(rows, name, at=None, pick=None):
+    """Least, typical (tt) and greatest over the corners' nominal runs, the unit and the number of corners.
+
+    at selects the runs of one setting of the row (trimcode=-32). A run that prints several figures under one
+    name needs pick (min or max) to reduce them, and without it such a run fails rather than one figure winning.
+    """
+    at = at or {}
+    found = {}
+    for figure in rows.get(name, []):
+        if figure.sample is None and figure.settings == at:
+            found.setdefault(figure.corner, []).append(figure)
+    if not found:
+        setting = " at " + ", ".join(f"{key}={value:g}" for key, value in at.items()) if at else ""
+        raise FigureError(f"row {name} has no nominal figure{setting}")
+    values = {}
+    for corner, figures in found.items():
+        if len(figures) > 1 and pick is None:
+            raise FigureError(f"row {name} has {len(figures)} figures at {corner}")
+        values[corner] = (pick or min)(figure.value for figure in figures)
+    unit = next(iter(found.values()))[0].unit
+    return min(values.values()), values.get("tt_3v3_27c"), max(values.values()), unit, len(values)
 
 
 def spread(rows, name, corner):
     """Mean and 3 sigma of the samples at one corner."""
-    values = [value for where, sample, value, unit in rows.get(name, []) if where == corner and sample is not None]
+    values = [figure.value for figure in rows.get(name, []) if figure.corner == corner and figure.sample is not None]
     if len(values) < 2:
         raise FigureError(f"row {name} has {len(values)} samples at {corner}")
     mean = sum(values) / len(values)
@@ -98,15 +131,15 @@ def number(value):
 
 def write(rows, run, out):
     lines = []
-    for name, parameter, conditions in TABLE:
-        least, typical, greatest, unit, count = nominal(rows, name)
+    for name, parameter, conditions, *selection in TABLE:
+        least, typical, greatest, unit, count = nominal(rows, name, **(selection[0] if selection else {}))
         where = "tt_3v3_27c only" if count == 1 else "three corners"
         lines.append([parameter, conditions or "", number(least), number(typical), number(greatest), unit, where])
     spreads = []
     for name, parameter, conditions in SPREAD:
         for corner in CORNERS:
             mean, three_sigma, least, greatest, count = spread(rows, name, corner)
-            unit = rows[name][0][3]
+            unit = rows[name][0].unit
             spreads.append([parameter, f"{conditions}, {corner}", str(count), number(mean), number(three_sigma),
                             number(least), number(greatest), unit])
     text = [

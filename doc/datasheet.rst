@@ -1,7 +1,7 @@
 Sauref datasheet
 ================
 
-Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at ``vref``, chosen by a range pin in the 1.2 V logic domain, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF.
+Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at ``vref``, chosen by a range pin in the 1.2 V logic domain, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. A six-bit production trim brings VREF to 0.6 V at 27 C.
 
 Design
 ------
@@ -18,7 +18,7 @@ where Q1 is one site of 36 npn13G2 and Q2 eight such sites, R0 is 2 rppd units a
 
    V_{REF} = 0.9475 \, n_{tap} \left( \frac{V_{BE}}{16.5} + \frac{V_T \ln 8}{2} \right) + V_{OS}
 
-so the resistor's own temperature coefficient cancels and VREF is a unit count times a bandgap voltage. The range network selects the tap with two transmission gates behind a level shifter, the tap resistance and a 3.2 pF MIM capacitor filter the supply, and a unity-gain folded-cascode buffer with an NMOS source follower drives the ADC ladder.
+so the resistor's own temperature coefficient cancels and VREF is a unit count times a bandgap voltage. The trim adds a signed current to the string current (Trim, below), and at code 0 it adds none. The range network selects the tap with two transmission gates behind a level shifter, the tap resistance and a 3.2 pF MIM capacitor filter the supply, and a unity-gain folded-cascode buffer with an NMOS source follower drives the ADC ladder.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -31,12 +31,14 @@ so the resistor's own temperature coefficient cancels and VREF is a unit count t
      - two-stage Miller amplifier with a PMOS input pair, whose well is tied to its common source, and an avdd-referenced second stage, so a supply edge changes no driver's gate-source voltage
    * - startup
      - pulls vg down until fourteen replicas of a Q1 unit conduct, then releases with no current into the core
+   * - trim
+     - PMOS current-division ladder of 64 LSB on a filtered copy of vg, legs of 16 to 1 LSB steered into iref or avss, the 32 LSB leg mirrored out of iref for the sign, and a level shifter on every pin that powers up low
    * - rangenet
      - 15 rppd units with taps at 10 and 15 units, transmission gates, a level shifter from vdl to avdd that powers up on the 0.6 V tap, and the tap filter
    * - buffer
      - folded cascode with a PMOS pair, wide-swing PMOS cascode load and NMOS source follower, compensated at the follower gate to avss
 
-The core (bandgap and error amplifier) is drawn, DRC- and LVS-clean, and every figure below that comes from a simulation of the whole chain uses its extracted netlist, with the start-up circuit, range network and buffer as schematic with estimated wire loads.
+The core (bandgap and error amplifier) is drawn, DRC- and LVS-clean, and every figure below that comes from a simulation of the whole chain uses its extracted netlist, with the start-up circuit, trim, range network and buffer as schematic with estimated wire loads.
 
 .. image:: bgcore_layout.png
 
@@ -61,11 +63,15 @@ Pins
    * - vdl
      - supply
      - 1.08 V to 1.32 V
-     - logic supply of the range input
+     - logic supply of the range and trim inputs
    * - range
      - input
      - vdl domain
      - low selects 0.6 V, high selects 0.9 V
+   * - trim0 to trim5
+     - input
+     - vdl domain
+     - trim code in two's complement, trim0 the LSB and trim5 the sign bit, low at power-up (code 0)
    * - vref
      - output
      - 0.6 V or 0.9 V
@@ -73,10 +79,59 @@ Pins
 
 There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 
+Trim
+----
+
+The trim changes the current into the string, so VREF moves by the same fraction on both ranges and the range ratios stay unit counts. Its current comes from a PMOS current-division ladder whose gates sit on a copy of the core's mirror gate ``vg``, filtered by 370 kOhm of narrow rppd and 4 pF to avdd as the iref gate is. The ladder's gates draw no DC current, so the filter moves no bias. Series devices of one gate voltage divide the current as an R-2R string does, so the legs of 32, 16, 8, 4, 2 and 1 LSB and the terminator of 1 LSB are unit counts of one 1.28/8 um device. Each leg of 16 to 1 LSB is cascoded and steered by two switches on its drain, onto an output bus when its bit is high and into avss when it is low, so no switch resistance sets VREF. The 32 LSB leg feeds an NMOS diode, and a copy of its current is drawn from the bus while trim5 is high. The bus reaches ``iref`` through 370 kOhm with 1 pF to avss, so that a code change draws the charge of a switching leg from the string over about 0.4 us rather than at once. The ladder carries its whole current of about 0.46 uA at every code, so the core sees the same load whatever the code. Every pin has its own level shifter of the range pin's kind, an sg13_lv inverter on vdl and an hv latch whose coupling capacitors set it low at power-up.
+
+One LSB is 1/64 of the ladder's current, about 0.14% of the string current and so of VREF (0.84 mV on the 0.6 V range). The code is two's complement, and code 0 is the untrimmed design value, at which no current enters or leaves ``iref``.
+
+.. list-table:: Trim code
+   :header-rows: 1
+
+   * - Code
+     - trim5 to trim0
+     - Change of VREF (LSB)
+     - Change of VREF, nominal (%)
+   * - 31
+     - 011111
+     - +31
+     - +4.34
+   * - 16
+     - 010000
+     - +16
+     - +2.24
+   * - 1
+     - 000001
+     - +1
+     - +0.14
+   * - 0
+     - 000000
+     - 0
+     - 0
+   * - -1
+     - 111111
+     - -1
+     - -0.14
+   * - -16
+     - 110000
+     - -16
+     - -2.24
+   * - -32
+     - 100000
+     - -32
+     - -4.48
+
+VREF against trim code on the 0.6 V range at 27 C and 3.3 V, at each corner (trim bench, sign-off run):
+
+.. image:: trim_code.png
+
+The ``trim`` bench finds the code of every die as a production tester would (Production trim, under Application notes) and then sweeps that die from -40 C to 85 C at the corner's own supply. The characteristics below give the least and greatest step and the span on the nominal die of each corner, the trimmed error at 27 C and over temperature over the 30 mismatch samples at each corner, and the supply current and the least supply rejection across the band at codes -32 and 31. Every step must be positive and at most 0.15%, and the span must reach at least 4% each way. After trim the error must stay within 0.1% at 27 C and within 0.75% from -40 C to 85 C, at every corner and sample. The trim removes the offset at 27 C but not the drift, because HBT area mismatch tilts VREF with temperature, so the trimmed error over temperature is bounded by the untrimmed drift's box plus half a step.
+
 Electrical characteristics
 --------------------------
 
-The corners are tt_3v3_27c (typical models, 3.3 V, 27 C, vdl 1.2 V), ss_3v0_m40c (slow MOS and worst-case passives and HBTs, 3.0 V, -40 C, vdl 1.08 V) and ff_3v6_85c (fast MOS and best-case passives and HBTs, 3.6 V, 85 C, vdl 1.32 V). Min and max are the least and greatest of the three corners, and typ is tt_3v3_27c. The accuracy and drift figures over mismatch come from 30 fixed-seed samples at each corner, given as the mean and 3 sigma of the samples' own spread.
+The corners are tt_3v3_27c (typical models, 3.3 V, 27 C, vdl 1.2 V), ss_3v0_m40c (slow MOS and worst-case passives and HBTs, 3.0 V, -40 C, vdl 1.08 V) and ff_3v6_85c (fast MOS and best-case passives and HBTs, 3.6 V, 85 C, vdl 1.32 V). Min and max are the least and greatest of the three corners, and typ is tt_3v3_27c. Every figure is taken at trim code 0 (untrimmed) unless its row names a code or a trim. The accuracy and drift figures over mismatch come from 30 fixed-seed samples at each corner, given as the mean and 3 sigma of the samples' own spread.
 
 The two tables below are generated by ``doc/characteristics.py`` from the figures of the clean-clone CI run of commit 89bf741 on 2026-12-26 (``signoff run signoff/sauref.toml``, SIGNOFF PASS). Every figure comes from the whole chain with the extracted core, and the model rows compare the model with that chain.
 
@@ -203,7 +258,7 @@ The noise comes from ``.noise`` on the transistors with the sparse solver, and o
 Curves
 ------
 
-Every curve is drawn by ``make plots`` (``doc/plots.py``), and each PNG names its source in its metadata. The curves of the temperature sweep, start-up, range step, supply glitch and noise come from ``signoff sim`` runs of their benches on the extracted core with the other blocks as schematic, and the drift spread and the supply rejection come from the sign-off run named above.
+Every curve is drawn by ``make plots`` (``doc/plots.py``), and each PNG names its source in its metadata. The curves of the temperature sweep, start-up, range step, supply glitch and noise come from ``signoff sim`` runs of their benches on the extracted core with the other blocks as schematic, and the drift spread, the supply rejection and VREF against trim code (under Trim) come from the sign-off run named above.
 
 VREF against temperature on the 0.6 V range at each corner (drift bench):
 
@@ -236,7 +291,7 @@ Output noise density at tt_3v3_27c on both ranges (noise bench, sparse solver):
 Behavioural model
 -----------------
 
-``model/sauref.va`` is a Verilog-A model of VREF against temperature, supply and range for OpenVAF, with ports ``avdd avss range vref``, meant for long supply-noise records that the transistors cannot run. ``make model`` compiles it to ``build/model/sauref.osdi``. Its equations, the bench behind each parameter and its agreement at each corner are given in the model's own reference (``doc/model.rst``).
+``model/sauref.va`` is a Verilog-A model of VREF against temperature, supply, range and trim code for OpenVAF, with ports ``avdd avss range trim0 trim1 trim2 trim3 trim4 trim5 vref``, meant for long supply-noise records that the transistors cannot run. ``make model`` compiles it to ``build/model/sauref.osdi``. Its equations, the bench behind each parameter and its agreement at each corner are given in the model's own reference (``doc/model.rst``).
 
 The model holds the Banba current with VBE(T) in its usual bandgap form, the mirror ratio, the tap ratio of each range, the buffer's offset and output resistance, and the supply transfer. That transfer is flat at the DC rejection up to the error amplifier's first pole, rises where the loop gain falls, and falls again above the tap filter's corner. Its parameters are fitted at each corner by the ``model`` bench from simulations of the blocks at that corner, and are never typed in. The same bench compares the model with the transistors over -40 C to 85 C on both ranges (the model row of the characteristics above, at most 1.5 mV) and compares the supply rejection at DC and a decade above the first pole (``model_psrr_gap``, at most 3 dB).
 
@@ -272,8 +327,11 @@ Start-up
 Range pin
    The range pin is a static CMOS input in the vdl domain, read by an sg13_lv inverter on vdl and a level-shifting latch on avdd. VREF settles to 0.5% within 3.1 us of a range edge in either direction at every corner. The pin has no clock, and a change may come at any time after start-up.
 
+Production trim
+   The code is found once for every die at 27 C and 3.3 V on the 0.6 V range (range pin low). Power the IP up and wait at least 27 us before the first reading, then allow 6 us after every change of code. A successive approximation on the offset-binary code (code + 32, so VREF rises with it) keeps each bit whose trial leaves VREF at or below 0.6 V, which gives the highest code at or below 0.6 V in six readings. A seventh reading of the code above it lets the tester pick the nearer of the two codes around 0.6 V. A sweep of every code finds the same code, with 10 us for the jump from code 0 to -32 and 3 us a code after it, because a step of one code settles within 0.001% in 3 us. Store the six bits in non-volatile memory and drive trim0 to trim5 from the SoC's logic domain on vdl. The pins power up low, so an undriven trim gives code 0, the untrimmed value. Because the trim scales the string current, the code found on the 0.6 V range serves the 0.9 V range as well.
+
 Logic supply absent or late
-   With vdl absent, the latch's coupling capacitors and its hold device set it on the 0.6 V tap while avdd rises. On a 1 ms avdd ramp at every crossing of the specified ranges, with vdl absent and with vdl arriving 1 ms after avdd, VREF came up on the 0.6 V range within its accuracy (Crossings, power-up results, extracted core with the other blocks as schematic). When vdl arrives with the range pin low, the range stays at 0.6 V. Range high is obeyed only once vdl is up.
+   With vdl absent, the latch's coupling capacitors and its hold device set it on the 0.6 V tap while avdd rises, and the trim pins' latches set code 0. On a 1 ms avdd ramp at every crossing of the specified ranges, with vdl absent and with vdl arriving 1 ms after avdd, VREF came up on the 0.6 V range within its accuracy (Crossings, power-up results, extracted core with the other blocks as schematic). When vdl arrives with the range pin low, the range stays at 0.6 V. Range high is obeyed only once vdl is up.
 
 Supply noise
    The reference is meant to stay quiet while the logic beside it switches. The supply rejection is highest at DC, 75 to 78 dB, falls above the error amplifier's first pole (3.5 kHz at tt_3v3_27c) and reaches its least, 41 to 44 dB on the worse range, between 140 kHz and 320 kHz, where the core loop's gain has fallen and the filters on the mirror gate and the tap take over. It stays at least 40 dB from DC to 10 MHz at every corner. A 100 mV, 20 MHz square wave with 1 ns edges moves VREF by at most 0.53 mV peak and its mean by at most 0.41 mV. In the model's 10 ms record, 10 mV rms of supply noise flat to 1 MHz gave 50 uV rms on the 0.6 V range and 57 uV rms on the 0.9 V range.

@@ -45,8 +45,32 @@ Hold at the amplifier's own bias
 Start-up with the filter on the iref gate
    With the filter, VREF follows the core current about 1.5 us late and no longer overshoots, but start-up at the crossing ss, 3.0 V, 85 C took 30.8 us against 30 us. Most of it was the kick: the 10 uA output device, held at the clamp one diode drop below avdd, carried a few microamps against the 0.45/10 um pull-down on ``vg``, and the core current crept up for 20 us. A switch that shorted the filter while ``holdb`` was low passed the release transient of ``vg`` on to VREF (15% to 48% overshoot), and a wider clamp diode did the same. A 2/10 um pull-down brings that crossing to 24.9 us and ss_3v0_m40c to 18.4 us, still without overshoot.
 
+Trim
+----
+
+Size of the least trim current
+   A trim step of 0.14% of VREF is about 7 nA, 1/714 of the iref leg, and a PMOS of that current on ``vg`` would be 0.3 um wide and over 200 um long. The trim current is therefore split by a current-division ladder of 1.28/8 um units on one gate, whose legs carry 32, 16, 8, 4, 2 and 1 units of 1/64 of its 0.46 uA. Its steps came to 0.132% to 0.141% at all three corners at 27 C and 3.3 V.
+
+Cascode bias of the ladder legs
+   Two stacked NMOS diodes on the 32-LSB leg put the cascode gates at 1.42 V at tt and the leg drains at 2.4 to 2.9 V, within 0.4 V of the ladder's lowest node, so at 3.0 V and ss the legs would have left saturation. One four-unit diode puts the gate at 0.75 to 0.83 V and the leg drains near 2 V.
+
+Step from code -1 to 0
+   With the sign copy a single 4/10 um device, its drain at the string top (0.9 V) against the diode's 0.62 V made it 0.24% heavy at ff, and that step read 0.151%. The diode and the copy are now stacks of four 4/10 um units, which also matches them to about 0.2 LSB.
+
+Supply coupling of the steering switches
+   1 um NMOS switches into the string top, with their gates at avdd when on, lowered the least band rejection at code 31 at ff from 41.2 dB to 38.6 dB. PMOS switches in a well tied to the string top moved the loss to code 0 (38.7 dB), because an off gate at avdd coupled into the well. Switches of least width and a 1.9 pF capacitor on the cascode bias gave 41.0, 40.2 and 40.0 dB at codes 0, 31 and -32, and the output bus below brought them to 42.4, 41.5 and 40.4 dB.
+
+Glitch on the string top at a code change
+   A leg switched onto the string top shares its node's charge with it, and iref dipped by 45 mV at each code change. That glitch reached the core's cascode bias (0.9 mV) and stopped most transient runs of the trim search on a time step in the Q2 array. The legs now meet on a bus that reaches the string top through 370 kOhm with 1 pF to avss, which cut the glitch to 1.8 mV.
+
 Simulation
 ----------
+
+Trim code in a DC sweep
+   A DC sweep of the trim code on the extracted core fell back to gmin stepping at each flip of a level shifter's latch and had not finished 64 codes after ten minutes. The trim search reads VREF in a transient instead, one slot a code, and alters the pins between slots through 200 ns of RC.
+
+Readings of the trim search
+   A code read twice can differ by a few uV of settling, and printed to six digits a reading can round onto the target, so a later reading once contradicted the search's own decision. The deck now prints each reading as its offset from the target, and the first reading of a code is kept.
 
 Operating point of the whole chain
    ngspice's operating point does not converge on the chain from a cold start: Newton fails, gmin and source stepping fail, and the pseudo-transient stops with 'timestep too small'. A transient from a supply ramp settles without trouble. The AC and DC benches therefore run through ``measure/settled.py``, which powers the deck's circuit up from zero and gives the settled node voltages to the deck as ``.nodeset`` lines. The supplies of those benches carry a DC value and a ramp, so the transient ramps and the operating point uses the DC value.

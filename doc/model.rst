@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-``model/sauref.va`` gives VREF against temperature, supply and range in continuous time, for OpenVAF. ``make model`` compiles it to ``build/model/sauref.osdi``, which a deck loads with ``pre_osdi`` in its control block and instantiates as an N device of model type ``sauref`` (ports ``avdd avss range vref``). Temperature comes from the simulator.
+``model/sauref.va`` gives VREF against temperature, supply, range and trim code in continuous time, for OpenVAF. ``make model`` compiles it to ``build/model/sauref.osdi``, which a deck loads with ``pre_osdi`` in its control block and instantiates as an N device of model type ``sauref`` (ports ``avdd avss range trim0 trim1 trim2 trim3 trim4 trim5 vref``, the IP's pins without ``vdl``). Temperature comes from the simulator.
 
 Equations
 ---------
@@ -14,7 +14,13 @@ The core current is the Banba sum of a CTAT and a PTAT part, with Q1's VBE in it
 
    I_{core} = \frac{V_{BE}}{R_1 \rho(T)} + \frac{V_T \ln N}{R_0 \rho(T)}, \qquad \rho(T) = 1 + TC_1 \Delta T + TC_2 \Delta T^2
 
-The iref leg copies the core current with the mirror ratio into the string, so the tap voltage is ``tap * mirror * Icore * rstring * rho``, and rho cancels between R1, R0 and the string. The range pin selects the tap through a smooth step at the level shifter's threshold ``vth``. The buffer adds its offset (linear in temperature) and drives the pin through ``rout``.
+The iref leg copies the core current with the mirror ratio into the string, and the trim adds its share of that current:
+
+.. math::
+
+   I_{string} = m \, I_{core} \, (1 + t(T)), \qquad t(T) = \left( \sum_{k=0}^{4} w_k b_k - w_5 b_5 \right) (1 + TC_w \Delta T)
+
+where m is ``mirror``, w_k is ``weight0`` to ``weight5``, TC_w is ``weighttc`` and b_k is trim pin k judged against ``vtrim``. The weights ``weight0`` to ``weight4`` are the ladder's legs of 1 to 16 LSB, and ``weight5`` is the copy of the 32 LSB leg that trim5 draws out of the string, so the code is two's complement and code 0 adds nothing. The tap voltage is ``tap * Istring * rstring * rho``, and rho cancels between R1, R0 and the string. Both the range pin and the trim pins switch through a smooth step of width ``vwidth``, ``0.5 * (1 + tanh((V - threshold)/vwidth))``, at their level shifters' thresholds ``vth`` and ``vtrim``. The buffer adds its offset (linear in temperature) and drives the pin through ``rout``.
 
 The supply gain from avdd to VREF is the DC gain ``psrr06`` or ``psrr09`` times a transfer that rises where the core loop gain falls:
 
@@ -24,7 +30,7 @@ The supply gain from avdd to VREF is the DC gain ``psrr06`` or ``psrr09`` times 
 
 Each pole of the loop gain (``fpole1``, the error amplifier's first pole, and ``fpole2``) is a zero of the supply gain, until the loop's crossover ``floop`` with its peaking ``qloop``. The tap filter (``ftap06``, ``ftap09``) then rolls the gain off, and a feed-through of the buffer (``psrrhf06``, ``psrrhf09`` above ``fhf``) sets the floor at tens of MHz. The signs ``sign1`` and ``sign2`` are negative where the zero lies in the right half plane, which the transistors show as a phase lag while the gain rises. The supply term acts on avdd less ``vnom``, the supply of the fit, so the model is linear about that supply.
 
-The model has no noise, no start-up and no range transient beyond the tap filter.
+The model has no noise, no start-up and no range transient beyond the tap filter. A trim code takes effect at once, and the supply terms, fitted at code 0, hold at every code.
 
 Parameters and their benches
 ----------------------------
@@ -38,7 +44,7 @@ The model bench (``python3 -m measure.model``, bench ``model`` of ``signoff/saur
      - Source
      - Fit
    * - ``vg0``, ``vbe0``, ``xti``
-     - Q1's VBE (``va``) over -40 to 85 C in the whole chain, extracted core (``benches/model_chain.sp``)
+     - Q1's VBE (``va``) over -40 to 85 C in the whole chain on the 0.6 V range at code 0, extracted core (``benches/model_chain.sp``)
      - linear least squares of the VBE form, T0 = 300.15 K
    * - ``r1``, ``r0``
      - the iref leg's current on an ammeter in the same sweep
@@ -47,7 +53,7 @@ The model bench (``python3 -m measure.model``, bench ``model`` of ``signoff/saur
      - iref over the core current read from the buffer's bias leg (times 16/5.5), at the corner's temperature
      - ratio
    * - ``rstring``, ``tc1``, ``tc2``
-     - rangenet alone on an ideal current of the chain's iref (``benches/model_blocks.sp``), -40 to 85 C
+     - rangenet alone on an ideal current of the chain's iref (``benches/model_blocks.sp`` with ``block`` 0), -40 to 85 C
      - quadratic in temperature
    * - ``tap06``, ``tap09``
      - the same run, vtap over the top of the string
@@ -55,6 +61,12 @@ The model bench (``python3 -m measure.model``, bench ``model`` of ``signoff/saur
    * - ``vth``
      - rangenet with its range pin swept upward from 0 V to vdl
      - half-way point of the tap
+   * - ``vtrim``
+     - one trim pin's level shifter (``trimshift``) in the same sweep
+     - half-way point of its output
+   * - ``weight0`` to ``weight5``, ``weighttc``
+     - the trim alone (``block`` 1) at code 0, with each of trim0 to trim4 high alone and with trim5 high alone, its gate on the chain's ``vg`` and its output into an ammeter at the chain's string top, both following the chain's sweep, -40 to 85 C in steps of 25 C
+     - each output less the output at code 0, over the chain's iref at the same temperature, as a line in temperature. The coefficient is shared, the least-squares ratio of the slopes to the weights
    * - ``offset06``, ``offset09`` and their slopes, ``rout``
      - the buffer on each tap, loaded with 100 kOhm and 5 pF, fed with the chain's ibias
      - linear in temperature, output impedance at 10 Hz
@@ -71,12 +83,14 @@ The model bench (``python3 -m measure.model``, bench ``model`` of ``signoff/saur
      - the same curves, above each tap corner
      - least squares of the complex gain
 
-The area ratio N is the design's 8. The unit counts of R1 and R0 are not assumed: the fitted ``r1`` and ``r0`` stand for them.
+The area ratio N is the design's 8. The unit counts of R1 and R0 are not assumed: the fitted ``r1`` and ``r0`` stand for them. Nor are the ladder's binary weights: each leg and the sign copy get their own weight, and the chain's end codes check that the legs add.
+
+The trim's share of iref is fitted over temperature rather than taken at the corner's temperature, because it falls with temperature (``weighttc`` of about -220 ppm/K in the runs below). A share taken at 27 C alone would be 1.5% high at -40 C, or 0.6 mV at code 31 on the 0.9 V range.
 
 Agreement
 ---------
 
-The bench runs the whole chain on both ranges over -40 to 85 C from a settled power-up, and the model over the same points, and prints the largest difference of VREF (``max_error_mv``, limit 1.5 mV). It also compares the supply rejection at DC and a decade above ``fpole1`` on both ranges (``psrr_gap_db``) and writes both curves to ``psrr_curve.txt`` in its run folder (frequency, transistors on 0.6 V and 0.9 V, model on 0.6 V and 0.9 V, in dB of rejection).
+The bench runs the whole chain over -40 to 85 C from a settled power-up, on both ranges at code 0 and on the 0.6 V range at codes -32 and 31, each chain in a deck of its own, and the model at the same points. It prints the largest difference of VREF over all four (``max_error_mv``, limit 1.5 mV) and the largest at each code (``error_code0_mv``, ``error_minus32_mv``, ``error_plus31_mv``). The trim acts at the string top, which both ranges share, so the ends of the code are run on one range only. It also compares the supply rejection at DC and a decade above ``fpole1`` on both ranges (``psrr_gap_db``) and writes both curves to ``psrr_curve.txt`` in its run folder (frequency, transistors on 0.6 V and 0.9 V, model on 0.6 V and 0.9 V, in dB of rejection).
 
 Figures from the model bench in the clean-clone CI run of commit 89bf741 on 2026-12-26, extracted core with startup, rangenet and buffer as schematic:
 
@@ -109,6 +123,42 @@ Figures from the model bench in the clean-clone CI run of commit 89bf741 on 2026
      - 5.84
 
 Above the decade point the model follows the transistors within about 4 dB up to 100 MHz at nine points in ten, except near 3 MHz, where the transistors show a notch and the model reads up to 10 dB less rejection.
+
+The bench also prints the fitted trim at the corner's temperature: the mean step over the code (``trim_step_pct``, the span from -32 to 31 over 63), the change at each end (``trim_plus31_pct``, ``trim_minus32_pct``), ``weighttc`` (``trim_tc_ppm``) and ``vtrim`` (``trim_threshold_v``). The figures below come from ``signoff sim signoff/sauref.toml model --corner CORNER`` at the working tree that added the trim, one corner at a time, with the model set against the schematic blocks (startup, trim, rangenet, buffer) and the extracted core. They are not CI results. At code 0 they equal the CI run's above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_error_mv
+     - error at code 0 / -32 / 31 (mV)
+     - trim_step_pct
+     - trim_minus32_pct / trim_plus31_pct
+     - trim_tc_ppm
+     - trim_threshold_v
+   * - tt_3v3_27c
+     - 0.508
+     - 0.508 / 0.301 / 0.383
+     - 0.140
+     - -4.475 / 4.343
+     - -220
+     - 0.715
+   * - ss_3v0_m40c
+     - 0.488
+     - 0.488 / 0.288 / 0.369
+     - 0.142
+     - -4.539 / 4.406
+     - -220
+     - 0.811
+   * - ff_3v6_85c
+     - 0.521
+     - 0.521 / 0.309 / 0.390
+     - 0.138
+     - -4.419 / 4.287
+     - -219
+     - 0.691
+
+The end codes run on the 0.6 V range, so their errors are smaller than the 0.9 V range's at code 0. Scaled by the trim, the model's error at either end of the code stays within about 40 uV of its error at code 0 at the same temperature, so the trim adds little to the model's error.
 
 Supply-noise record
 -------------------

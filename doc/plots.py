@@ -2,8 +2,8 @@
 
 The curves of VREF against temperature, start-up, range step, supply glitch and output noise come from
 benches that this script runs through `signoff sim`, on the extracted core with the other blocks as
-schematic. The drift spread over mismatch and the supply rejection against frequency at each corner are read from a
-sign-off run (`make signoff`), whose folder is given by --signoff-run. Every PNG is generated and
+schematic. The drift spread over mismatch, the supply rejection against frequency and VREF against trim code at each
+corner are read from a sign-off run (`make signoff`), whose folder is given by --signoff-run. Every PNG is generated and
 names its source in its metadata: rerun `make plots` after a change to the circuits.
 """
 
@@ -30,6 +30,8 @@ SIGNOFF = "signoff/sauref.toml"
 DATASHEET = "datasheet/datasheet.toml"
 DRIFT_LIMIT = 60
 BAND_LIMIT = 40
+TRIM_TARGET = 0.6
+TRIM_CODES = range(-32, 32)
 OUTPUT = ROOT / "doc"
 
 
@@ -156,6 +158,44 @@ def psrr(args):
          limit=(BAND_LIMIT, "psrr_band limit"))
 
 
+def read_trim(path):
+    """VREF in volts against code from the trim bench's trim_readings.txt, which on the nominal die of a corner holds
+    every code."""
+    if not path.is_file():
+        raise PlotError(f"{path} is missing: the trim bench of a sign-off run writes it")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            code, volts = int(words[0]), float(words[1])
+        except (ValueError, IndexError):
+            raise PlotError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+        if len(words) != 2 or code not in TRIM_CODES or not 0 < volts < 2:
+            raise PlotError(f"{path}:{number}: expected a code from -32 to 31 and VREF in volts, got '{line.strip()}'")
+        if code in found:
+            raise PlotError(f"{path}:{number}: code {code} appears twice")
+        found[code] = volts
+    missing = [code for code in TRIM_CODES if code not in found]
+    if missing:
+        raise PlotError(f"{path}: {len(missing)} codes were not read, first {missing[0]}, "
+                        "so it is no sweep of a nominal die")
+    return np.array(list(TRIM_CODES)), np.array([found[code] for code in TRIM_CODES])
+
+
+def trim_code(args):
+    curves, sources = [], []
+    for corner in CORNERS:
+        path = Path(args.signoff_run) / "spec" / "trim" / corner / "trim_readings.txt"
+        codes, volts = read_trim(path)
+        curves.append((codes, volts * 1e3, corner, ".-"))
+        sources.append(shown(path))
+    plot("trim_code.png", "trim code, 27 C and 3.3 V", "VREF, 0.6 V range (mV)", curves,
+         f"{', '.join(sources)}, trim bench of a sign-off run, extracted core",
+         limit=(TRIM_TARGET * 1e3, "0.6 V target"))
+
+
 def noise(args):
     folder = simulate("noise", TYPICAL, DATASHEET)
     curves = []
@@ -169,8 +209,8 @@ def noise(args):
          ran("noise", TYPICAL, DATASHEET), scale=("log", "log"))
 
 
-FIGURES = {"drift_spread": drift_spread, "psrr": psrr, "vref_temperature": vref_temperature, "startup": startup,
-           "range_step": range_step, "supply_glitch": supply_glitch, "noise": noise}
+FIGURES = {"drift_spread": drift_spread, "psrr": psrr, "trim_code": trim_code, "vref_temperature": vref_temperature,
+           "startup": startup, "range_step": range_step, "supply_glitch": supply_glitch, "noise": noise}
 
 
 def main(argv=None):
@@ -178,7 +218,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("figures", nargs="*", metavar="FIGURE", help=f"some of {', '.join(FIGURES)} (default: all)")
     parser.add_argument("--signoff-run", default=str(ROOT / "build" / "signoff" / "sauref"),
-                        help="folder of the sign-off run that holds spec/values.csv and the psrr bench's runs")
+                        help="folder of a sign-off run, with spec/values.csv and the psrr and trim benches' runs")
     parser.add_argument("--doc", default=str(OUTPUT), help="folder of the PNGs")
     args = parser.parse_args(argv)
     OUTPUT = Path(args.doc)

@@ -12,7 +12,8 @@ import re
 import sys
 from pathlib import Path
 
-from measure.settled import SettleError, deck_top, ngspice, print_figures, signoff_environment, split_deck
+from measure.settled import (SettleError, deck_top, ngspice, param_option, print_figures, signoff_environment, split_deck,
+                             with_params)
 
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I)
 
@@ -36,10 +37,13 @@ def output_step(control):
     return next(TRAN.match(line)[2] for line in control if TRAN.match(line))
 
 
-def run(deck, folder, header, netlist):
-    """The deck's log, from the run at its maximum step or else from the one at its output step."""
+def run(deck, folder, header, netlist, params=None):
+    """The deck's log, from the run at its maximum step or else from the one at its output step. params sets
+    .param lines of the deck."""
     folder = Path(folder)
     circuit, control = split_deck(deck)
+    if params:
+        circuit = with_params(circuit, params)
     top = deck_top(deck, header, netlist, circuit)
     path = folder / "run.sp"
     path.write_text("\n".join([*top, *stepped(control), ".end", ""]))
@@ -49,7 +53,9 @@ def run(deck, folder, header, netlist):
         if "Timestep too small" not in str(error):
             raise
         step = output_step(control)
-        print(f"ramp: stopped on a time step, run again at a maximum step of {step}", file=sys.stderr)
+        where = re.search(r"time = (\S+), timestep", str(error))
+        print(f"ramp: stopped on a time step{f' at {where[1]} s' if where else ''}, run again at a maximum step of {step}",
+              file=sys.stderr)
     path.write_text("\n".join([*top, *stepped(control, step), ".end", ""]))
     return ngspice(path, folder)
 
@@ -57,8 +63,10 @@ def run(deck, folder, header, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("deck")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="set a .param of the deck")
     args = parser.parse_args(argv)
-    print_figures(run(args.deck, *signoff_environment()), "run.sp")
+    params = dict(param_option(text) for text in args.param)
+    print_figures(run(args.deck, *signoff_environment(), params), "run.sp")
 
 
 if __name__ == "__main__":

@@ -221,6 +221,28 @@ def netlist_with_hbt_off(netlist, header, folder, stem=""):
     return path
 
 
+def with_params(lines, params):
+    """The lines with each named .param set to its given value; a name with no .param line fails."""
+    found, changed = set(), []
+    for line in lines:
+        match = re.match(r"^\.param\s+(\w+)\s*=", line, re.I)
+        if match and match[1] in params:
+            line = f".param {match[1]} = {params[match[1]]}"
+            found.add(match[1])
+        changed.append(line)
+    if found != set(params):
+        raise SettleError(f"no .param line for {', '.join(sorted(set(params) - found))}")
+    return changed
+
+
+def param_option(text):
+    """NAME=VALUE of --param, as a pair."""
+    name, _, value = text.partition("=")
+    if not re.fullmatch(r"[A-Za-z]\w*", name) or not value.strip():
+        raise SettleError(f"--param {text}: expected NAME=VALUE")
+    return name, value.strip()
+
+
 def deck_top(deck, header, netlist, circuit):
     """The deck's title, the corner's header, the cells and the deck's own circuit lines."""
     return [f"* {Path(deck).stem}", f".include {header}", f".include {netlist}", *circuit]
@@ -253,14 +275,16 @@ def ngspice(deck, folder):
     return text
 
 
-def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="", finals=(), hbt_off=False):
+def settle_and_run(deck, folder, header, netlist, temp=None, until="40u", stem="", finals=(), hbt_off=False, params=None):
     """Power the deck's circuit up from zero, then run the deck seeded with the final node voltages,
-    with the HBTs started off if hbt_off is set.
+    with the HBTs started off if hbt_off is set, and params setting .param lines of the deck.
 
     Returns the deck's log. The files are named settle.*, seeded.* with the stem in front, so two
     decks can share a folder."""
     folder = Path(folder)
     circuit, control = split_deck(deck)
+    if params:
+        circuit = with_params(circuit, params)
     top = deck_top(deck, header, netlist, circuit)
 
     # power-up from zero
@@ -307,12 +331,14 @@ def main(argv=None):
                         help="start the HBTs off in the seeded deck (never where a sweep or an unseeded point follows)")
     parser.add_argument("--final", action="append", default=[], metavar="NAME=VECTOR",
                         help="give the deck VECTOR's last value in the power-up as the vector settled_NAME")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE", help="set a .param of the deck")
     args = parser.parse_args(argv)
     finals = [final_option(text) for text in args.final]
+    params = dict(param_option(text) for text in args.param)
 
     folder, header, netlist = signoff_environment()
     text = settle_and_run(args.deck, folder, header, netlist, args.temp, args.until, finals=finals,
-                          hbt_off=args.hbt_off)
+                          hbt_off=args.hbt_off, params=params)
     print_figures(text, "seeded.sp")
 
 

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sauref(avdd, avss, range, vref);
-    inout avdd, avss, range, vref;
-    electrical avdd, avss, range, vref;
+module sauref(avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref);
+    inout avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref;
+    electrical avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref;
 
     // supply term states: loop poles, closed-loop resonance, tap filter, buffer feed-through
     electrical npole1, npole2, nloop, nslope, ntap, nfeed;
@@ -25,9 +25,19 @@ module sauref(avdd, avss, range, vref);
     parameter real tap06 = 0.6667 from (0:inf);
     parameter real tap09 = 1.0 from (0:inf);
 
-    // level shifter
+    // level shifters
     parameter real vth = 0.6;
+    parameter real vtrim = 0.6;
     parameter real vwidth = 0.01 from (0:inf);
+
+    // trim legs as fractions of iref at tnom, weight5 the sign copy drawn out of the string
+    parameter real weight0 = 0.0014 from [0:inf);
+    parameter real weight1 = 0.0028 from [0:inf);
+    parameter real weight2 = 0.0056 from [0:inf);
+    parameter real weight3 = 0.0112 from [0:inf);
+    parameter real weight4 = 0.0224 from [0:inf);
+    parameter real weight5 = 0.0448 from [0:inf);
+    parameter real weighttc = 0;
 
     // buffer
     parameter real offset06 = 0;
@@ -52,8 +62,14 @@ module sauref(avdd, avss, range, vref);
     parameter real psrrhf09 = 0;
     parameter real fhf = 4e6 from (0:inf);
 
-    real temp, dtemp, vt, vbe, rho, icore, iref, vtop;
+    real temp, dtemp, vt, vbe, rho, icore, trim, iref, vtop;
     real select, tap, offset, psrr, psrrhf, wtap, supply;
+
+    analog function real level;
+        input voltage, threshold, width;
+        real voltage, threshold, width;
+        level = 0.5*(1 + tanh((voltage - threshold)/width));
+    endfunction
 
     analog begin
         temp = $temperature;
@@ -65,10 +81,16 @@ module sauref(avdd, avss, range, vref);
         rho = 1 + tc1*dtemp + tc2*dtemp*dtemp;
         icore = vbe/(r1*rho) + vt*ln(ratio)/(r0*rho);
 
+        // trim, two's complement with trim5 the sign
+        trim = weight0*level(V(trim0, avss), vtrim, vwidth) + weight1*level(V(trim1, avss), vtrim, vwidth)
+            + weight2*level(V(trim2, avss), vtrim, vwidth) + weight3*level(V(trim3, avss), vtrim, vwidth)
+            + weight4*level(V(trim4, avss), vtrim, vwidth) - weight5*level(V(trim5, avss), vtrim, vwidth);
+        trim = trim*(1 + weighttc*dtemp);
+
         // string and tap, rho cancels against the core resistors
-        iref = mirror*icore;
+        iref = mirror*icore*(1 + trim);
         vtop = iref*rstring*rho;
-        select = 0.5*(1 + tanh((V(range, avss) - vth)/vwidth));
+        select = level(V(range, avss), vth, vwidth);
         tap = tap06 + (tap09 - tap06)*select;
         offset = offset06 + offset06tc*dtemp + (offset09 - offset06 + (offset09tc - offset06tc)*dtemp)*select;
         psrr = psrr06 + (psrr09 - psrr06)*select;

@@ -4,13 +4,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.model import (ModelError, at_frequency, corner_frequency, fit_core, fit_feed, fit_loop, fit_resistor,
-                           fit_supply, fit_vbe, largest_gap, level_threshold, read_table, supply_response,
-                           thermal_voltage, vbe_curve)
+from measure.model import (CHAINS, ModelError, at_frequency, chain_deck, code_bits, corner_frequency, fit_core,
+                           fit_feed, fit_loop, fit_resistor, fit_supply, fit_trim, fit_vbe, largest_gap,
+                           level_threshold, model_deck, read_table, supply_response, temperature_function,
+                           thermal_voltage, trim_share, vbe_curve)
 
 CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-40, 85.1, 2.5) + 273.15
 FREQUENCY = np.logspace(1, 8, 71)
+WEIGHTS = [0.0014, 0.0028, 0.0056, 0.0112, 0.0224, 0.0447]
+# the chain's iref at the temperatures of model_trim_good.txt (tt_3v3_27c)
+TRIM_IREF = [5.0809752219e-06, 5.0688555678e-06, 5.0526343464e-06, 5.0324674044e-06, 5.0085220588e-06,
+             4.9811272212e-06]
 
 
 # wrdata tables
@@ -152,3 +157,109 @@ def test_level_threshold_without_a_switch_fails():
     level = np.linspace(0, 1.2, 601)
     with pytest.raises(ModelError):
         level_threshold(level, np.full_like(level, 0.6))
+
+
+def test_level_threshold_of_a_shifter_output():
+    level = np.linspace(0, 1.2, 601)
+    output = np.where(level < 0.7, 0.0, 3.3)
+    assert level_threshold(level, output, least=1.65) == pytest.approx(0.7, abs=0.003)
+    with pytest.raises(ModelError):
+        level_threshold(level, 0.5 * output, least=1.65 * 2)
+
+
+# trim
+
+@pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0, 0, 0]), (1, [1, 0, 0, 0, 0, 0]), (31, [1, 1, 1, 1, 1, 0]),
+                                        (-32, [0, 0, 0, 0, 0, 1]), (-1, [1, 1, 1, 1, 1, 1]),
+                                        (-11, [1, 0, 1, 0, 1, 1])])
+def test_code_bits_are_twos_complement(code, bits):
+    assert code_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [32, -33, 1.0, "3"])
+def test_code_outside_six_bits_fails(code):
+    with pytest.raises(ModelError):
+        code_bits(code)
+
+
+def trim_currents(temp_k, weights, tc, iref, leak=-1e-13):
+    """Trim outputs at code 0, each bit alone and the sign alone, as the block deck writes them."""
+    scale = iref * (1 + tc * (temp_k - 300.15))
+    columns = [np.full_like(temp_k, leak)] + [leak + weight * scale for weight in weights[:5]]
+    return np.column_stack(columns + [leak - weights[5] * scale])
+
+
+def test_trim_fit_returns_weights_and_coefficient():
+    temp_k = np.arange(-40, 85.1, 25) + 273.15
+    iref = 5.04e-6 * (1 - 1e-4 * (temp_k - 300.15))
+    weights, tc = fit_trim(temp_k, trim_currents(temp_k, WEIGHTS, -2.2e-4, iref), iref)
+    assert weights == pytest.approx(WEIGHTS, rel=1e-6) and tc == pytest.approx(-2.2e-4, rel=1e-6)
+
+
+def test_trim_fit_of_a_block_run():
+    data = read_table(CASES / "model_trim_good.txt", 7)
+    weights, tc = fit_trim(data[:, 0] + 273.15, data[:, 1:], TRIM_IREF)
+    assert weights[0] == pytest.approx(0.001408, rel=1e-3)
+    assert [weight / weights[0] for weight in weights] == pytest.approx([1, 2, 4, 8, 16, 32], rel=0.01)
+    assert tc == pytest.approx(-2.205e-4, rel=1e-3)
+    assert 100 * trim_share(weights, tc, 31) == pytest.approx(4.343, abs=0.005)
+    assert 100 * trim_share(weights, tc, -32) == pytest.approx(-4.475, abs=0.005)
+
+
+@pytest.mark.parametrize("name", ["model_trim_garbled.txt", "model_trim_short.txt"])
+def test_bad_trim_table_fails(name):
+    with pytest.raises(ModelError):
+        read_table(CASES / name, 7, least_rows=5)
+
+
+def test_trim_fit_needs_every_leg():
+    temp_k = np.arange(-40, 85.1, 25) + 273.15
+    iref = np.full_like(temp_k, 5e-6)
+    currents = trim_currents(temp_k, WEIGHTS, 0, iref)
+    with pytest.raises(ModelError):
+        fit_trim(temp_k, currents[:, :6], iref)
+    with pytest.raises(ModelError):
+        fit_trim(temp_k[:2], currents[:2], iref[:2])
+    stuck = currents.copy()
+    stuck[:, 3] = stuck[:, 0]
+    with pytest.raises(ModelError, match="trim2"):
+        fit_trim(temp_k, stuck, iref)
+    reversed_sign = currents.copy()
+    reversed_sign[:, 6] = -reversed_sign[:, 6]
+    with pytest.raises(ModelError, match="trim5"):
+        fit_trim(temp_k, reversed_sign, iref)
+
+
+def test_trim_share_follows_the_code():
+    assert trim_share(WEIGHTS, 0, 0) == 0
+    assert trim_share(WEIGHTS, 0, 31) == pytest.approx(sum(WEIGHTS[:5]))
+    assert trim_share(WEIGHTS, 0, -32) == pytest.approx(-WEIGHTS[5])
+    assert trim_share(WEIGHTS, 0, -1) == pytest.approx(sum(WEIGHTS[:5]) - WEIGHTS[5])
+    assert trim_share(WEIGHTS, -2e-4, 5, dtemp=-50) == pytest.approx((WEIGHTS[0] + WEIGHTS[2]) * 1.01)
+
+
+def test_temperature_function():
+    line = temperature_function("gate", [-40, 27, 85], [2.02, 2.0138, 2.0174])
+    assert line == ".func gate(t) = pwl(t, -40, 2.02, 27, 2.0138, 85, 2.0174)"
+    with pytest.raises(ModelError):
+        temperature_function("gate", [27, -40], [2.0, 2.0])
+    with pytest.raises(ModelError):
+        temperature_function("gate", [-40, 27, 85], [2.0, 2.0])
+
+
+# decks
+
+def test_chain_deck_sets_range_and_code():
+    lines = chain_deck(0, -32)
+    assert ".param high=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1" in lines
+    assert any(line.startswith(".include /") and line.endswith("circuits/sauref.spice") for line in lines)
+    assert ".param high=1 bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=0" in chain_deck(1, 31)
+
+
+def test_model_deck_ties_each_chain_code():
+    lines = model_deck("header.spice", [".model sauref_fit sauref"], "sauref.osdi")
+    instances = [line.split() for line in lines if line.startswith("n")]
+    assert [words[0][1:] for words in instances] == list(CHAINS)
+    assert all(len(words) == 12 and words[-1] == "sauref_fit" for words in instances)
+    plus = next(words for words in instances if words[0] == "nlow_plus31")
+    assert plus[2:10] == ["0", "0", "vdl", "vdl", "vdl", "vdl", "vdl", "0"]

@@ -10,7 +10,9 @@ CARD = {"tnom": 300.15, "vg0": 1.17, "vbe0": 0.65, "xti": 3.2, "ratio": 8, "r1":
         "tc2": 4e-7, "mirror": 0.9475, "rstring": 180e3, "tap06": 2 / 3, "tap09": 1.0, "vth": 0.7, "offset06": 1e-4,
         "offset09": -2e-4, "offset06tc": 0, "offset09tc": 0, "rout": 1, "vnom": 3.3, "psrr06": 4e-5, "psrr09": -5e-5,
         "fpole1": 1500, "sign1": -1, "fpole2": 1e9, "sign2": 1, "floop": 300e3, "qloop": 0.7, "ftap06": 500e3,
-        "ftap09": 360e3, "psrrhf06": 0, "psrrhf09": 0, "fhf": 4e6}
+        "ftap09": 360e3, "psrrhf06": 0, "psrrhf09": 0, "fhf": 4e6, "vtrim": 0.72, "weight0": 0.0014,
+        "weight1": 0.0028, "weight2": 0.0056, "weight3": 0.0112, "weight4": 0.0224, "weight5": 0.0447,
+        "weighttc": -2.2e-4}
 
 
 @pytest.fixture(scope="module")
@@ -20,12 +22,15 @@ def osdi(tmp_path_factory):
     return path
 
 
-def simulate(folder, osdi, card, analysis):
+def simulate(folder, osdi, card, analysis, trim=(0,) * 6):
+    """Both ranges with the trim pins at the given voltages."""
     card_lines = " ".join(f"{name}={value:.9g}" for name, value in card.items())
+    sources = [f"vtrim{bit} trim{bit} 0 {level:g}" for bit, level in enumerate(trim)]
+    pins = " ".join(f"trim{bit}" for bit in range(6))
     deck = folder / "deck.sp"
     deck.write_text("\n".join([
-        "model check", "vsup avdd 0 dc 3.3 ac 1", "vlow rlow 0 0", "vhigh rhigh 0 1.2",
-        "nlow avdd 0 rlow outlow sauref_fit", "nhigh avdd 0 rhigh outhigh sauref_fit",
+        "model check", "vsup avdd 0 dc 3.3 ac 1", "vlow rlow 0 0", "vhigh rhigh 0 1.2", *sources,
+        f"nlow avdd 0 rlow {pins} outlow sauref_fit", f"nhigh avdd 0 rhigh {pins} outhigh sauref_fit",
         "rlow outlow 0 100k", "clow outlow 0 5p", "rhigh outhigh 0 100k", "chigh outhigh 0 5p",
         f".model sauref_fit sauref {card_lines}", ".control", f"pre_osdi {osdi}", "set wr_singlescale",
         analysis, "wrdata result.txt v(outlow) v(outhigh)", ".endc", ".end", ""]))
@@ -34,12 +39,13 @@ def simulate(folder, osdi, card, analysis):
     return np.loadtxt(folder / "result.txt")
 
 
-def expected(card, temp_k, tap, offset):
+def expected(card, temp_k, tap, offset, share=0.0):
     vt = 1.380649e-23 * temp_k / 1.602176634e-19
     ratio = temp_k / card["tnom"]
     vbe = card["vg0"] - (card["vg0"] - card["vbe0"]) * ratio - card["xti"] * vt * math.log(ratio)
     current = vbe / card["r1"] + vt * math.log(card["ratio"]) / card["r0"]
-    vout = tap * card["mirror"] * card["rstring"] * current + offset
+    trim = share * (1 + card["weighttc"] * (temp_k - card["tnom"]))
+    vout = tap * card["mirror"] * card["rstring"] * current * (1 + trim) + offset
     return vout * 100e3 / (100e3 + card["rout"])
 
 
@@ -69,3 +75,22 @@ def test_supply_gain_rises_above_the_zero_and_falls_above_the_tap(tmp_path, osdi
     # right-half-plane zero, so the phase lags while the gain rises
     phase = np.angle((data[:, 1] + 1j * data[:, 2]) / 4e-5, deg=True)
     assert np.interp(math.log(1500), np.log(frequency), phase) == pytest.approx(-45, abs=2)
+
+
+@pytest.mark.parametrize("code, share", [(31, 0.0434), (-32, -0.0447), (-1, 0.0434 - 0.0447), (5, 0.0070)])
+def test_trim_code_scales_the_string_current(tmp_path, osdi, code, share):
+    trim = [1.2 if (code & 63) >> bit & 1 else 0 for bit in range(6)]
+    data = simulate(tmp_path, osdi, CARD, "dc temp -40 85 62.5", trim)
+    for row in data:
+        temp_k = row[0] + 273.15
+        assert row[1] == pytest.approx(expected(CARD, temp_k, 2 / 3, 1e-4, share), abs=1e-6)
+        assert row[2] == pytest.approx(expected(CARD, temp_k, 1.0, -2e-4, share), abs=1e-6)
+
+
+def test_trim_pins_switch_at_their_own_threshold(tmp_path, osdi):
+    # trim4 alone, 0.1 V either side of vtrim, with the range threshold well away
+    card = {**CARD, "vth": 0.5, "weighttc": 0}
+    below = simulate(tmp_path, osdi, card, "dc temp 27 27 1", (0, 0, 0, 0, 0.62, 0))
+    above = simulate(tmp_path, osdi, card, "dc temp 27 27 1", (0, 0, 0, 0, 0.82, 0))
+    assert below[1] == pytest.approx(expected(card, 300.15, 2 / 3, 1e-4), abs=1e-6)
+    assert above[1] == pytest.approx(expected(card, 300.15, 2 / 3, 1e-4, 0.0224), abs=1e-6)

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from measure.settled import (FAILURE, OPERATING_POINT_LOST, SEEDED_RETRY, SettleError, final_option, final_values,
-                             hbt_off, kit_hbt, last_point, netlist_with_hbt_off, power_up_deck, seconds, seeded_deck,
-                             split_deck)
+                             hbt_off, kit_hbt, last_point, netlist_with_hbt_off, param_option, power_up_deck, seconds,
+                             seeded_deck, split_deck, with_params)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,7 +29,7 @@ def test_garbled_raw_fails(tmp_path):
 def test_split_deck():
     circuit, control = split_deck(CASES / "settle_deck.sp")
     assert circuit[0].startswith(".include /") and circuit[0].endswith("circuits/sauref.spice")
-    assert "xdut avdd 0 vdl range vref sauref" in circuit
+    assert "xdut avdd 0 vdl range 0 0 0 0 0 0 vref sauref" in circuit
     assert control[0] == ".control" and control[-1] == ".endc"
     assert not any(line.strip() == ".end" for line in circuit)
 
@@ -173,3 +173,21 @@ def test_cells_without_an_hbt_fail(tmp_path):
     cells.write_text("X2 a 0 rppd l=1u w=1u\n")
     with pytest.raises(SettleError):
         netlist_with_hbt_off(cells, hbt_header(tmp_path), tmp_path)
+
+
+def test_params_set_their_lines_only():
+    lines = ["* deck", ".param trimcode = 0", ".param other=2", "r1 a 0 1k"]
+    assert with_params(lines, {"trimcode": "-32"}) == ["* deck", ".param trimcode = -32", ".param other=2", "r1 a 0 1k"]
+
+
+def test_param_without_a_line_fails():
+    with pytest.raises(SettleError):
+        with_params([".param other=2"], {"trimcode": "31"})
+
+
+def test_param_option():
+    assert param_option("trimcode=31.0") == ("trimcode", "31.0")
+    with pytest.raises(SettleError):
+        param_option("trimcode=")
+    with pytest.raises(SettleError):
+        param_option("3x=1")

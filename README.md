@@ -1,24 +1,27 @@
 # Sauref
 
-Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at `vref`, chosen by a range pin in the 1.2 V logic domain, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. Every analog device is an sg13_hv transistor, an npn13G2, an rppd resistor or a MIM capacitor of the kit, except the range pin's input inverter, which uses sg13_lv devices on the logic supply.
+Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at `vref`, chosen by a range pin in the 1.2 V logic domain, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. Every analog device is an sg13_hv transistor, an npn13G2, an rppd resistor or a MIM capacitor of the kit, except the input inverters of the range and trim pins, which use sg13_lv devices on the logic supply. A six-bit trim in the same logic domain brings VREF to 0.6 V at 27 C in production.
 
 ```
-            avdd                                                      vdl   range
-             |                                                         |      |
-   +---------+-----------+     iref (5 uA)      +----------------------+------+--+
-   | bgcore              |--------------------->| rangenet                        |
-   |  bandgap  erramp    |                      |  15 rppd units, taps 10 and 15  |
-   |  va vb -> vamp      |     ibias (2 uA)     |  two transmission gates         |
-   +--+------+---+---+---+-----------+          |  level shifter vdl -> avdd      |
-  vamp|    vg|   va  vb  holdb       |          +---------------+-----------------+
-      +------+   |   |   |           |                          | vtap (3.2 pF)
-   +-------------+---+---+--+        |          +---------------+-----------------+
-   | startup                |        +--------->| buffer        out --+--> vref   |
-   +------------------------+                   |  folded cascode, fb <-+          |
-                                                |  NMOS source follower           |
-                                                +---------------------------------+
+            avdd                      vdl  trim0..trim5                  vdl   range
+             |                         |     |                            |      |
+   +---------+-----------+      +------+-----+-------+          +---------+------+---------+
+   | bgcore              |  vg  | trim               |          | rangenet                 |
+   |  bandgap  erramp    |----->|  64 LSB ladder     |          |  15 rppd units,          |
+   |  va vb -> vamp      |      |  6 level shifters  |------+   |  taps 10 and 15          |
+   |                     |      +--------------------+      |   |  two transmission gates  |
+   |                     |     iref (5 uA)    -32 to 31 LSB v   |  level shifter vdl->avdd |
+   |                     |--------------------------------->+-->|                          |
+   |                     |     ibias (2 uA)                     +------------+-------------+
+   +--+------+---+---+---+-----------+                                       | vtap (3.2 pF)
+  vamp|    vg|   va  vb  holdb       |                          +------------+---------------------+
+      +------+   |   |   |           +------------------------->| buffer          out --+--> vref  |
+   +-------------+---+---+--+                                   |  folded cascode, fb <-+          |
+   | startup                |                                   |  NMOS source follower            |
+   +------------------------+                                   +----------------------------------+
+```
 
-The Banba core forces its two branch nodes to the same voltage, so each branch carries dVBE/R0 plus VBE/R1. A cascoded PMOS leg copies 0.9475 of that current into a string of the same rppd unit, and VREF is a resistor ratio times a bandgap voltage. The range network picks the 0.6 V or 0.9 V tap, the tap resistance and a MIM capacitor filter the supply noise, and the unity-gain buffer drives the ADC ladder. Both loops are closed at the top level (`vamp` to `vg`, `out` to `fb`) in `circuits/sauref.spice`, so the loop benches can break them there.
+The Banba core forces its two branch nodes to the same voltage, so each branch carries dVBE/R0 plus VBE/R1. A cascoded PMOS leg copies 0.9475 of that current into a string of the same rppd unit, and VREF is a resistor ratio times a bandgap voltage. The trim adds -32 to 31 LSB of about 0.14% each to that current, from a ladder on a filtered copy of `vg`, and adds nothing at code 0. The range network picks the 0.6 V or 0.9 V tap, the tap resistance and a MIM capacitor filter the supply noise, and the unity-gain buffer drives the ADC ladder. Both loops are closed at the top level (`vamp` to `vg`, `out` to `fb`) in `circuits/sauref.spice`, so the loop benches can break them there.
 
 ## Pins
 
@@ -26,8 +29,9 @@ The Banba core forces its two branch nodes to the same voltage, so each branch c
 |---|---|---|---|
 | avdd | supply | 3.0 V to 3.6 V | analog supply |
 | avss | ground | 0 V | analog ground and substrate |
-| vdl | supply | 1.08 V to 1.32 V | logic supply of the range input |
+| vdl | supply | 1.08 V to 1.32 V | logic supply of the range and trim inputs |
 | range | input | vdl domain | low selects 0.6 V, high selects 0.9 V; with vdl absent or late the network powers up on 0.6 V |
+| trim0 to trim5 | input | vdl domain | trim code in two's complement, trim0 the LSB and trim5 the sign bit. With vdl absent or late every bit powers up low (code 0, untrimmed) |
 | vref | output | 0.6 V or 0.9 V | reference, for 100 kOhm in parallel with 5 pF |
 
 There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
@@ -40,10 +44,11 @@ There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 | erramp | avdd avss inp inn vamp bias holdb | folded-cascode first stage with a PMOS pair whose well is tied to its common source, PMOS common-source second stage of 10 uA from avdd with a cascoded sink, sized to the mirror loads' gate voltage, Miller capacitor with a nulling resistor; holdb low clamps the second stage's gate one diode drop below avdd |
 | bgcore | avdd avss vamp vg va vb iref ibias holdb | bandgap and erramp, the drawn core |
 | startup | avdd avss vg va vb holdb | pinched pull-up of 0.35 uA into a kick node that fourteen replicas of a Q1 unit pull down once the core HBTs conduct; while the kick is on it pulls vg down through a long NMOS, pulls vb below va and holds the amplifier's second stage off |
+| trim | avdd avss vdl vg iref trim0 trim1 trim2 trim3 trim4 trim5 | PMOS current-division ladder of 1.28/8 um units on vgt, a copy of vg through about 370 kOhm of narrow rppd with 4 pF to avdd, with legs of 32, 16, 8, 4, 2 and 1 LSB and a terminator of 1 LSB (about 0.46 uA in all, at every code). The legs of 16 to 1 LSB are cascoded and switched at their drains onto an output bus (bit high) or into avss (bit low), the 32 LSB leg feeds an NMOS diode whose copy is drawn from the bus while trim5 is high, the bus reaches iref through 370 kOhm with 1 pF to avss, and every pin has a level shifter of the range pin's kind that powers up low |
 | rangenet | avdd avss vdl range iref vtap | 15 rppd units with taps at 10 and 15 units, two hv transmission gates, an lv input inverter on vdl and an hv latch whose couplers set its power-up state, and a 3.2 pF filter capacitor at vtap |
 | buffer | avdd avss inp fb out ibias | folded cascode with a PMOS pair, wide-swing PMOS cascode load, NMOS source follower, compensation capacitor from the follower gate to avss |
 
-Every MOS device lies inside the hv model card's range: fingers of at most 10 um and series stacks of equal units of at most 10 um (a stack `X` is written `X_1` to `X_n`, `X_1` at the source end). The amplifier's pair, folding sinks, mirror loads, second stage and Miller capacitor, and the buffer's pair, folding sinks, loads, follower and compensation capacitor take the sizes that `make sizes` prints, and `tests/test_sizing.py` holds the netlists to them. The HBT sites and the core resistors are typed out by `circuits/bandgap_array.py` into `circuits/bandgap_array.spice`; every other netlist is hand-written. The schematics of startup, rangenet and buffer carry an estimated wire load on every net (Metal1 at 0.09 fF/um over the expected route). The drawn core carries none in its schematic, because its extraction replaces them.
+Every MOS device lies inside the hv model card's range: fingers of at most 10 um and series stacks of equal units of at most 10 um (a stack `X` is written `X_1` to `X_n`, `X_1` at the source end). The amplifier's pair, folding sinks, mirror loads, second stage and Miller capacitor, and the buffer's pair, folding sinks, loads, follower and compensation capacitor take the sizes that `make sizes` prints, and `tests/test_sizing.py` holds the netlists to them. The HBT sites and the core resistors are typed out by `circuits/bandgap_array.py` into `circuits/bandgap_array.spice`; every other netlist is hand-written. The schematics of startup, trim, rangenet and buffer carry an estimated wire load on every net (Metal1 at 0.09 fF/um over the expected route). The drawn core carries none in its schematic, because its extraction replaces them.
 
 ## Layout
 
@@ -132,18 +137,19 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 | the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
 | the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees. At ss_3v0_m40c and tt_3v3_27c the latched chain's operating point is found only on the settling script's repeat with 10 TOhm on every node (design notes, Simulation) |
 | the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 0.733 against 0.66 to 0.673) |
+| the steering switches of trim bits 0 and 1 swapped, so the 1 LSB leg follows trim1 and the 2 LSB leg trim0 | `trim_bits.patch` | `trim_step`: the code sweep steps by about +2, -1 and +2 LSB, and a step that is not positive fails the row |
 
-Sauref has no clocked logic. The range pin drives a transistor-level level shifter inside `rangenet`, which the benches simulate as transistors, so there is no logic and no logic fault.
+Sauref has no clocked logic. The range and trim pins drive transistor-level level shifters inside `rangenet` and `trim`, which the benches simulate as transistors, so there is no logic and no logic fault.
 
 ## Datasheet
 
-The reference manual of the IP is `doc/datasheet.rst`: the design, pins, electrical characteristics (generated from the run above by `doc/characteristics.py`, and from `make datasheet` for noise, line and load regulation and area), the curves, the behavioural model and application notes. Its curves are drawn by `make plots` (`doc/plots.py`). VREF against temperature on the 0.6 V range at each corner (drift bench, extracted core):
+The reference manual of the IP is `doc/datasheet.rst`: the design, pins, the trim and its code, electrical characteristics (generated from the run above by `doc/characteristics.py`, and from `make datasheet` for noise, line and load regulation and area), the curves, the behavioural model and application notes, among them the production trim. Its curves are drawn by `make plots` (`doc/plots.py`). VREF against temperature on the 0.6 V range at each corner (drift bench, extracted core):
 
 ![VREF against temperature](doc/vref_temperature.png)
 
 ## Model
 
-`model/sauref.va` is a Verilog-A model of VREF against temperature, supply and range, with the supply rejection's dynamics, for long supply-noise records. The `model` bench fits its parameters to block simulations at each corner (extracted core), compares it with the whole chain over -40 to 85 C on both ranges, and writes the supply-rejection curves of both to `psrr_curve.txt` in its run folder. Its equations, the source of each parameter, the agreement at each corner and a 10 ms noise record are in `doc/model.rst`.
+`model/sauref.va` is a Verilog-A model of VREF against temperature, supply, range and trim code, with the supply rejection's dynamics, for long supply-noise records. The `model` bench fits its parameters to block simulations at each corner (extracted core), compares it with the whole chain over -40 to 85 C on both ranges at code 0 and on the 0.6 V range at codes -32 and 31, and writes the supply-rejection curves of both to `psrr_curve.txt` in its run folder. Its equations, the source of each parameter, the agreement at each corner and a 10 ms noise record are in `doc/model.rst`.
 
 ## Use
 
@@ -151,10 +157,10 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job: the whole chain at tt, 3.3 V, 27 C from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
+| `make run` | the main job: the whole chain at tt, 3.3 V, 27 C and trim code 0 from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the runs above took 27.8 and 24.4 minutes on 8 cores.
+`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the runs above took 27.8 and 24.4 minutes on 8 cores.
 
 ### Tools
 
@@ -172,12 +178,12 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one subcircuit a block: `bandgap` (with `bandgap_array`, typed out by its script), `erramp`, `bgcore`, `startup`, `rangenet`, `buffer`, and the top levels in `sauref.spice` |
-| `benches/` | plain ngspice decks, one a bench |
+| `circuits/` | one subcircuit a block: `bandgap` (with `bandgap_array`, typed out by its script), `erramp`, `bgcore`, `startup`, `trim`, `rangenet`, `buffer`, and the top levels in `sauref.spice` |
+| `benches/` | plain ngspice decks, one a bench, and `trim_pins.spice`, which drives the trim pins at a bench's `trimcode` |
 | `layout/` | the core's layout script, its picture, the rework of its extraction for simulation, and the LU.b and wide-metal spacing script |
 | `gmid/` | the gm/ID sweep (`sweep.py`), `lookup` and `lookup_vgs` (`lookup.py`) and the sizing script (`size.py`) |
 | `model/` | the Verilog-A model |
-| `measure/` | the phase-margin measurement of the loop benches, the operating-point seeding of the AC and DC benches, the model's fit and comparison, and the noise record |
+| `measure/` | the phase-margin measurement of the loop benches, the operating-point seeding of the AC and DC benches, the model's fit and comparison, the trim search (`trim.py`), and the noise record |
 | `signoff/` | the sign-off configurations, the locked limits copied from the lock, and the pending list |
 | `crossings/` | the configuration and runner of the crossing runs, outside CI |
 | `datasheet/` | the configurations and runner of the datasheet's own benches, outside CI |
