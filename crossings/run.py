@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import itertools
 import re
 import subprocess
 import sys
@@ -24,13 +25,19 @@ BENCHES = {
     "powerup": ("Power-up", [("absent_error_pct", "error, vdl absent (%)"), ("absent_range06", "0.6 V, vdl absent"),
                              ("absent_settle_us", "settle after 3.0 V (us)"), ("late_error_pct", "error, vdl late (%)"),
                              ("late_range06", "0.6 V, vdl late")]),
+    "trim": ("Trim", [("step_pct", "least step (%)", min), ("step_pct", "greatest step (%)", max),
+                      ("span_low_pct", "code -32 (%)"), ("span_high_pct", "code 31 (%)"), ("code", "code"),
+                      ("untrimmed_pct", "untrimmed (%)"), ("trimmed_pct", "trimmed at 27 C (%)"),
+                      ("trimmed_temperature_pct", "trimmed, -40 to 85 C (%)"), ("reach_pct", "reach (%)"),
+                      ("core_least_ua", "least core current (uA)")]),
 }
 
 # netlists and solver options that the crossings must share with the sign-off
 SHARED = ("library", "cell", "spice")
 
-RESULT = re.compile(r"^(\w+) (\S+): (.*)$")
+RESULT = re.compile(r"^(\w+) (\S+(?: \w+=\S+)*): (.*)$")
 PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
+DEFAULT = re.compile(r"\$\{SIGNOFF_(\w+):-([^}]*)\}")
 NETLISTS = re.compile(r"^Not a sign-off\. (.*?); runs in ")
 
 
@@ -100,7 +107,7 @@ def derive_rows(signoff, benches=BENCHES):
         if row.get("samples"):
             changes.append(f"the nominal die rather than {row['samples']} mismatch samples")
         if row.get("at"):
-            conditions = words(f"{name} {value}" for name, value in row["at"].items())
+            conditions = words(f"{name} {words(map(str, listed(value)))}" for name, value in row["at"].items())
             changes.append(f"the crossing's own conditions rather than {conditions}")
         if row.get("corners"):
             changes.append(f"every crossing of its bench rather than {words(row['corners'])}")
@@ -110,49 +117,80 @@ def derive_rows(signoff, benches=BENCHES):
 
 
 def merge_rows(held, own, signoff):
-    """The derived rows followed by the crossings' own, each row once."""
+    """The derived rows followed by the crossings' own, each bound once. An own row that repeats a derived row's
+    figure and bound only chooses where its bench runs."""
     signed = {row["name"]: row for row in signoff.get("spec", [])}
-    names = {row["name"] for row in held}
+    bounds = {(row["figure"], row.get("min"), row.get("max")) for row in held}
     rows = list(held)
     for row in own:
+        bound = (row["figure"], row.get("min"), row.get("max"))
         twin = signed.get(row["name"])
-        if twin and (twin["figure"], twin.get("min"), twin.get("max")) != (row["figure"], row.get("min"), row.get("max")):
+        if twin and (twin["figure"], twin.get("min"), twin.get("max")) != bound:
             raise CrossingsError(f"crossings: row {row['name']} differs from the sign-off row of that name")
-        if row["name"] not in names:
+        if bound not in bounds:
             rows.append(row | {"source": "crossings row", "held": "crossings only"})
+            bounds.add(bound)
     return rows
 
 
-def bench_corners(rows, corners):
-    """The crossings that each bench runs at, from the corner lists of the crossings' own rows."""
+def listed(value):
+    return value if isinstance(value, list) else [value]
+
+
+def label(run):
+    """A run as signoff sim names it: the crossing, then each condition that a row sets."""
+    corner, changes = run
+    return " ".join([corner, *(f"{name}={value}" for name, value in changes)])
+
+
+def bench_runs(rows, corners):
+    """The runs of each bench, as (crossing, conditions), from the corner lists and at tables of the crossings' own
+    rows. At each crossing the plain run comes first."""
     runs = {bench: [] for bench in BENCHES}
     for row in rows:
         bench = row["figure"].split(".")[0]
         if bench not in runs:
             raise CrossingsError(f"crossings: row {row['name']} is on {bench}, which is no crossings bench")
+        at = {name.lower(): listed(value) for name, value in sorted(row.get("at", {}).items())}
         for name in row.get("corners", corners):
             if name not in corners:
                 raise CrossingsError(f"crossings: row {row['name']} names no crossing {name}")
-            if name not in runs[bench]:
-                runs[bench].append(name)
+            for values in itertools.product(*at.values()):
+                run = (name, tuple(zip(at, values)))
+                if run not in runs[bench]:
+                    runs[bench].append(run)
     if idle := [bench for bench in runs if not runs[bench]]:
         raise CrossingsError(f"crossings: no row runs {', '.join(idle)}")
     for bench in runs:
-        runs[bench].sort(key=list(corners).index)
+        runs[bench].sort(key=lambda run: (list(corners).index(run[0]), bool(run[1])))
     return runs
 
 
+def defaults(config):
+    """The value that each bench command gives a condition that no row sets, as in ${SIGNOFF_TRIMCODE:-0}."""
+    return {bench["name"]: {name.lower(): value for name, value in DEFAULT.findall(bench.get("command", ""))}
+            for bench in config.get("bench", [])}
+
+
+def numbers(text):
+    """A printed figure as a list of numbers: one, or the least and greatest of several (1.2..3.4); None for none."""
+    try:
+        return [float(part) for part in text.split("..")]
+    except ValueError:
+        return None
+
+
 def read_output(output, corners):
-    """Figures and failures of each bench at each crossing, from what signoff sim printed."""
+    """Figures and failures of each bench at each run, keyed by bench and run label, from what signoff sim printed."""
     figures, failures = {}, {}
     for line in output.split("\n"):
         match = RESULT.match(line.strip())
-        if not match or match.group(1) not in BENCHES or match.group(2) not in corners:
+        if not match or match.group(1) not in BENCHES or match.group(2).split()[0] not in corners:
             continue
         key, said = (match.group(1), match.group(2)), match.group(3)
         pairs = PAIR.findall(said)
         if pairs and len(pairs) == len(said.split(", ")):
-            figures[key] = {name: float(value) for name, value in pairs}
+            figures[key] = {name: numbers(value) for name, value in pairs}
         else:
             failures[key] = said.split("; see ")[0]
     return figures, failures
@@ -182,6 +220,21 @@ def corner_text(corner):
             f"{corner['params']['vdl']:.2f}"]
 
 
+def bench_here(bench, corner, runs, unset):
+    """A bench as it runs at one crossing, with the values of any condition that a row sets, or None."""
+    here = [changes for name, changes in runs[bench] if name == corner]
+    if not here:
+        return None
+    conditions = list(dict.fromkeys(name for changes in here for name, _ in changes))
+    if not conditions:
+        return bench
+    parts = []
+    for name in conditions:
+        values = dict.fromkeys(str(dict(changes).get(name, unset.get(bench, {}).get(name, "unset"))) for changes in here)
+        parts.append(f"{name} {words(values)}")
+    return f"{bench} ({', '.join(parts)})"
+
+
 def bound_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     if "min" in row and "max" in row:
@@ -191,8 +244,21 @@ def bound_text(row):
     return f"at most {row['max']:g}{unit}"
 
 
-def holds(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+def holds(row, values):
+    within = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+                 for value in values)
+    # a lone positive max is met in magnitude, as signoff judges it, so a trim step of -0.2% fails its 0.15%
+    if "min" not in row and row.get("max", 0) > 0 and "db" not in (row.get("unit", "") + row["figure"]).lower():
+        within = within and max(map(abs, values)) <= row["max"]
+    return within
+
+
+def cell_text(values, column):
+    """What a results column shows: its figure, or the least or greatest of a figure printed more than once."""
+    figure, _, *pick = column
+    if not values.get(figure):
+        return "none"
+    return number((pick[0] if pick else min)(values[figure]))
 
 
 def check_bounds(rows, locked):
@@ -247,7 +313,7 @@ def prepare(config_path, root=Path(".")):
     rows = merge_rows(held, config.get("spec", []), signoff)
     rows.sort(key=lambda row: list(BENCHES).index(row["figure"].split(".")[0]))
     corners = {corner["name"]: corner for corner in config["corner"]}
-    runs = bench_corners(config.get("spec", []), corners)
+    runs = bench_runs(config.get("spec", []), corners)
     return config, corners, rows, left_out, runs
 
 
@@ -265,8 +331,9 @@ def main(argv=None):
     except CrossingsError as error:
         print(error, file=sys.stderr)
         return 2
+    unset = defaults(config)
 
-    # run every bench at the crossings of its rows
+    # run every bench at the crossings and conditions of its rows
     command = ["signoff", "sim", args.config, *BENCHES, "-j", str(args.jobs), "--samples", "0", "--out", args.out]
     started = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True)
@@ -285,16 +352,38 @@ def main(argv=None):
     extracted = [name for name in config["library"]["cells"] if name not in schematic]
 
     # verdicts
-    misses = []
+    misses, missed_at = [], {}
     for row in rows:
         bench, figure = row["figure"].split(".")
-        for name in runs[bench]:
-            value = figures.get((bench, name), {}).get(figure)
-            if value is None:
-                reason = failures.get((bench, name), "the run printed no such figure")
-                misses.append(f"{row['name']} ({row['figure']}) has no figure at {name} ({reason}).")
-            elif not holds(row, value):
-                misses.append(f"{row['name']} ({row['figure']}) is {number(value)} at {name}, against {bound_text(row)}.")
+        for run in runs[bench]:
+            where = label(run)
+            values = figures.get((bench, where), {}).get(figure)
+            if not values:
+                reason = failures.get((bench, where), "the run printed no value of it")
+                misses.append(f"{row['name']} ({row['figure']}) has no figure at {where} ({reason}).")
+            elif not holds(row, values):
+                outside = words(number(value) for value in values if not holds(row, [value]))
+                misses.append(f"{row['name']} ({row['figure']}) is {outside} at {where}, against {bound_text(row)}.")
+            else:
+                continue
+            missed_at.setdefault(row["name"], []).append(where)
+
+    # runs at conditions that rows add, such as the start-up bench at the ends of the trim code
+    added = []
+    for bench in runs:
+        changed = [changes for _, changes in runs[bench] if changes]
+        if not changed:
+            continue
+        values = {}
+        for changes in changed:
+            for name, value in changes:
+                values.setdefault(name, {})[str(value)] = None
+        where = {corner for corner, changes in runs[bench] if changes}
+        place = ("at each of its crossings" if where == {corner for corner, _ in runs[bench]}
+                 else f"at {words(name for name in corners if name in where)}")
+        added.append((bench, f"{words(f'{name} {words(found)}' for name, found in values.items())} {place}"))
+    trim_corners = [name for name in corners if any(corner == name for corner, _ in runs["trim"])]
+    trim_place = "at every crossing" if len(trim_corners) == len(corners) else f"at {words(trim_corners)}"
 
     date = datetime.date.today().isoformat()
     shown = " ".join(command)
@@ -305,36 +394,57 @@ def main(argv=None):
         netlists = f"The figures below come from the extracted netlists of {words(extracted)}."
     else:
         netlists = f"The figures below come from the schematics of {words(schematic)}."
+    if misses:
+        verdict = (f"Bounds were missed in {len(misses)} runs, listed with their figures under Open items: "
+                   + "; ".join(f"{name} at {words(places)}" for name, places in missed_at.items()) + ".")
+    else:
+        verdict = "Every bound was met at every run."
     text = ["Crossings", "=========", "",
             "The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones "
             "with fast passives at the high supply and hot. The specification's ranges also allow the crossings "
             "below, where a block can stop working although every locked corner passes. Each block's shortest "
-            "bench is run once at each crossing, outside CI, and held to every locked and project row on its "
-            "figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl "
+            "bench is run at each crossing on the nominal die, outside CI, and held to every locked and project "
+            "row on its figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl "
             "absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up "
             "on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached "
             "3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, "
             "supply and passives.", "",
-            f"{netlists} The cells, benches and solver options (``{config['spice']['options']}``) are those of the "
-            f"sign-off configuration, which is checked before the run. This file was written by ``make crossings`` "
-            f"on {date}, {describe_run(root)}, in {minutes:.1f} minutes. That target runs ``{shown}`` "
-            f"and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code "
-            f"{done.returncode}.", "",
-            "Corners", "-------", "",
-            "Passives are the corner of the resistors, capacitors and HBTs together, and typ means the kit's "
-            "typical models. In the MOS skews, sf is slow NMOS with fast PMOS. Only range_step and powerup run at the "
-            "skews, and those at 3.6 V with vdl at 1.08 V are the level shifter's hard case. ss_3v0_m40c is the "
-            "locked slow corner itself, run beside its crossings.", ""]
+            "Every bench except the trim bench holds the trim pins at code 0, the untrimmed design value, unless a "
+            f"row below sets another code. The trim bench runs {trim_place}. It reads VREF on the 0.6 V range at "
+            "27 C and 3.3 V at every code from -32 to 31, which gives the least and greatest step between "
+            "consecutive codes and VREF at both ends of the code against code 0. It then keeps the code whose "
+            "reading is nearest 0.6 V and runs the drift deck at that code from -40 C to 85 C at the crossing's "
+            "own supply."]
+    text[-1] += "".join(f" The {bench} bench also runs at {conditions}." for bench, conditions in added)
+    if any(name == "trimcode" for bench in runs for _, changes in runs[bench] for name, _ in changes):
+        text[-1] += (" At either end of the code the trim moves VREF away from its design value on purpose, so an "
+                     "error from 0.6 V or 0.9 V read there (``startup.final_error_pct``) contains that shift.")
+    text += ["",
+             f"{netlists} The cells, benches and solver options (``{config['spice']['options']}``) are those of the "
+             f"sign-off configuration, which is checked before the run. This file was written by ``make crossings`` "
+             f"on {date}, {describe_run(root)}, in {minutes:.1f} minutes. That target runs ``{shown}`` "
+             f"and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code "
+             f"{done.returncode}.", "", verdict, ""]
+
+    skews = [name for name, corner in corners.items() if corner["process"] in ("sf", "fs")]
+    at_skews = [bench for bench in runs if any(corner in skews for corner, _ in runs[bench])]
+    text += ["Corners", "-------", "",
+             "Passives are the corner of the resistors, capacitors and HBTs together, and typ means the kit's "
+             f"typical models. In the MOS skews, sf is slow NMOS with fast PMOS. Only {words(at_skews)} run at the "
+             "skews, and those at 3.6 V with vdl at 1.08 V are the level shifter's hard case. ss_3v0_m40c is the "
+             "locked slow corner itself, run beside its crossings.", ""]
     text += list_table("Crossings", ["Corner", "MOS", "avdd (V)", "Temperature (C)", "Passives", "vdl (V)",
                                      "Benches"],
-                       [corner_text(corner) + [", ".join(bench for bench in runs if name in runs[bench])]
+                       [corner_text(corner) + [", ".join(filter(None, (bench_here(bench, name, runs, unset)
+                                                                       for bench in runs)))]
                         for name, corner in corners.items()])
 
     text += ["Bounds", "------", "",
-             "Every row of the sign-off configuration on a figure of these benches is held at every crossing where "
-             "its bench runs. Mismatch samples, ``at`` conditions and a row's own corner list do not apply at a "
-             "crossing, so such a row is held on the nominal die at the crossing's own conditions, as the last "
-             "column says. The power-up rows belong to the crossings alone.", ""]
+             "Every row of the sign-off configuration on a figure of these benches is held at every run of its "
+             "bench" + "".join(f", including the {bench} runs at {conditions}" for bench, conditions in added) +
+             ". Mismatch samples, ``at`` conditions and a row's own corner list do not apply at a crossing, so such "
+             "a row is held on the nominal die at the crossing's own conditions, as the last column says. The "
+             "power-up rows belong to the crossings alone.", ""]
     text += list_table("Bounds", ["Row", "Figure", "Bound", "From", "At the crossings"],
                        [[row["name"], f"``{row['figure']}``", bound_text(row), row["source"], row["held"]]
                         for row in rows])
@@ -348,21 +458,24 @@ def main(argv=None):
              f"kept under ``{args.out}/spec``.", ""]
     for bench, (title, columns) in BENCHES.items():
         bench_rows = [row for row in rows if row["figure"].startswith(bench + ".")]
-        shown_figures = [key for key, _ in columns]
+        shown_figures = [column[0] for column in columns]
         columns = columns + [(figure, figure) for figure in dict.fromkeys(row["figure"].split(".")[1] for row in bench_rows)
                              if figure not in shown_figures]
+        conditions = list(dict.fromkeys(name for _, changes in runs[bench] for name, _ in changes))
         table = []
-        for name in runs[bench]:
-            values = figures.get((bench, name))
+        for run in runs[bench]:
+            corner, changes = run
+            settings = [str(dict(changes).get(name, unset.get(bench, {}).get(name, "unset"))) for name in conditions]
+            values = figures.get((bench, label(run)))
             if values is None:
-                table.append([name, *["failed"] * len(columns), "run failed"])
+                table.append([corner, *settings, *["failed"] * len(columns), "run failed"])
                 continue
-            cells = [number(values[key]) if key in values else "none" for key, _ in columns]
+            cells = [cell_text(values, column) for column in columns]
             missed = [row["name"] for row in bench_rows
-                      if row["figure"].split(".")[1] not in values or not holds(row, values[row["figure"].split(".")[1]])]
-            table.append([name, *cells, "missed: " + ", ".join(missed) if missed else "met"])
+                      if not values.get(row["figure"].split(".")[1]) or not holds(row, values[row["figure"].split(".")[1]])]
+            table.append([corner, *settings, *cells, "missed: " + ", ".join(missed) if missed else "met"])
         text += [title, "~" * len(title), ""]
-        text += list_table(title, ["Corner", *[heading for _, heading in columns], "Status"], table)
+        text += list_table(title, ["Corner", *conditions, *[column[1] for column in columns], "Status"], table)
 
     text += ["Open items", "----------", ""]
     if misses:

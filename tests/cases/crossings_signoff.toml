@@ -1,7 +1,7 @@
 include = "tests/cases/crossings_limits.toml"
 
 [library]
-cells = ["bgcore", "startup", "rangenet", "buffer"]
+cells = ["bgcore", "startup", "trim", "rangenet", "buffer"]
 schematic = "circuits/{cell}.spice"
 
 [[cell]]
@@ -58,3 +58,25 @@ name = "erramp_gain"
 figure = "core_loop.erramp_gain_db"
 min = 80
 unit = "dB"
+
+[[spec]]
+name = "startup_final_trim"
+figure = "startup.final_error_pct"
+max = 4
+unit = "%"
+at = { trimcode = [-32, 31] }
+
+[[spec]]
+name = "trim_step"
+figure = "trim.step_pct"
+max = 0.15
+unit = "%"
+
+[[spec]]
+name = "trimmed_27c"
+figure = "trim.trimmed_pct"
+min = -0.1
+max = 0.1
+unit = "%"
+corners = ["tt_3v3_27c", "ss_3v0_m40c"]
+samples = 30
