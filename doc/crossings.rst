@@ -1,14 +1,18 @@
 Crossings
 =========
 
-The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones with fast passives at the high supply and hot. The specification's ranges also allow the crossings below, where a block can stop working although every locked corner passes. Each block's shortest bench is run once at each crossing, outside CI, and held to every locked and project row on its figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached 3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, supply and passives.
+The locked corners pair slow transistors with slow passives at the low supply and cold, and fast ones with fast passives at the high supply and hot. The specification's ranges also allow the crossings below, where a block can stop working although every locked corner passes. Each block's shortest bench is run at each crossing on the nominal die, outside CI, and held to every locked and project row on its figures. The power-up bench ramps avdd over 1 ms with the range pin low, first with vdl absent and then with vdl arriving 1 ms after avdd is up, and checks that the range latch powers up on the 0.6 V tap. A power-up settle time of 0 means that VREF was already within 1% when avdd reached 3.0 V. The drift bench sweeps temperature itself, so its corners differ only in process, supply and passives.
 
-The figures below come from the extracted netlist of bgcore and from the schematics of startup, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit 89bf741, in 16.2 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup -j 2 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
+Every bench except the trim bench holds the trim pins at code 0, the untrimmed design value, unless a row below sets another code. The trim bench runs at every crossing. It reads VREF on the 0.6 V range at 27 C and 3.3 V at every code from -32 to 31, which gives the least and greatest step between consecutive codes and VREF at both ends of the code against code 0. It then keeps the code whose reading is nearest 0.6 V and runs the drift deck at that code from -40 C to 85 C at the crossing's own supply. The startup bench also runs at trimcode -32 and 31 at each of its crossings. At either end of the code the trim moves VREF away from its design value on purpose, so an error from 0.6 V or 0.9 V read there (``startup.final_error_pct``) contains that shift.
+
+The figures below come from the extracted netlist of bgcore and from the schematics of startup, trim, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit 23c8b57, in 45.0 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup trim -j 2 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 1.
+
+Bounds were missed in 24 runs, listed with their figures under Open items: startup_final at ss_3v0_m40c trimcode=-32, ss_3v0_m40c trimcode=31, ff_3v0_85c trimcode=-32, ff_3v0_85c trimcode=31, ss_3v0_85c trimcode=31, ss_bcs_3v0_m40c trimcode=-32, ss_bcs_3v0_m40c trimcode=31, ff_wcs_3v6_85c trimcode=31, ff_3v0_m40c trimcode=-32, ff_3v0_m40c trimcode=31, ff_3v6_m40c trimcode=-32 and ff_3v6_m40c trimcode=31; powerup_absent at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c; powerup_absent_range at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c; powerup_late at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c; powerup_late_range at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c.
 
 Corners
 -------
 
-Passives are the corner of the resistors, capacitors and HBTs together, and typ means the kit's typical models. In the MOS skews, sf is slow NMOS with fast PMOS. Only range_step and powerup run at the skews, and those at 3.6 V with vdl at 1.08 V are the level shifter's hard case. ss_3v0_m40c is the locked slow corner itself, run beside its crossings.
+Passives are the corner of the resistors, capacitors and HBTs together, and typ means the kit's typical models. In the MOS skews, sf is slow NMOS with fast PMOS. Only range_step, powerup and trim run at the skews, and those at 3.6 V with vdl at 1.08 V are the level shifter's hard case. ss_3v0_m40c is the locked slow corner itself, run beside its crossings.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -26,110 +30,110 @@ Passives are the corner of the resistors, capacitors and HBTs together, and typ 
      - -40
      - wcs
      - 1.08
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - ff_3v0_85c
      - ff
      - 3.0
      - 85
      - bcs
      - 1.32
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - ss_3v0_85c
      - ss
      - 3.0
      - 85
      - wcs
      - 1.08
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - ss_bcs_3v0_m40c
      - ss
      - 3.0
      - -40
      - bcs
      - 1.08
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - ff_wcs_3v6_85c
      - ff
      - 3.6
      - 85
      - wcs
      - 1.32
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - ff_3v0_m40c
      - ff
      - 3.0
      - -40
      - bcs
      - 1.32
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - ff_3v6_m40c
      - ff
      - 3.6
      - -40
      - bcs
      - 1.08
-     - startup, drift, buffer_loop, range_step, powerup
+     - startup (trimcode 0, -32 and 31), drift, buffer_loop, range_step, powerup, trim
    * - sf_3v0_m40c
      - sf
      - 3.0
      - -40
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - sf_3v0_85c
      - sf
      - 3.0
      - 85
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - fs_3v0_m40c
      - fs
      - 3.0
      - -40
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - fs_3v0_85c
      - fs
      - 3.0
      - 85
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - sf_3v6_m40c
      - sf
      - 3.6
      - -40
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - sf_3v6_85c
      - sf
      - 3.6
      - 85
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - fs_3v6_m40c
      - fs
      - 3.6
      - -40
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
    * - fs_3v6_85c
      - fs
      - 3.6
      - 85
      - typ
      - 1.08
-     - range_step, powerup
+     - range_step, powerup, trim
 
 Bounds
 ------
 
-Every row of the sign-off configuration on a figure of these benches is held at every crossing where its bench runs. Mismatch samples, ``at`` conditions and a row's own corner list do not apply at a crossing, so such a row is held on the nominal die at the crossing's own conditions, as the last column says. The power-up rows belong to the crossings alone.
+Every row of the sign-off configuration on a figure of these benches is held at every run of its bench, including the startup runs at trimcode -32 and 31 at each of its crossings. Mismatch samples, ``at`` conditions and a row's own corner list do not apply at a crossing, so such a row is held on the nominal die at the crossing's own conditions, as the last column says. The power-up rows belong to the crossings alone.
 
 .. list-table:: Bounds
    :header-rows: 1
@@ -224,6 +228,31 @@ Every row of the sign-off configuration on a figure of these benches is held at 
      - at least 1
      - crossings row
      - crossings only
+   * - trim_step
+     - ``trim.step_pct``
+     - at most 0.15 %
+     - project row
+     - as signed off
+   * - trim_span
+     - ``trim.reach_pct``
+     - at least 4 %
+     - project row
+     - as signed off
+   * - trimmed_27c
+     - ``trim.trimmed_pct``
+     - -0.1 to 0.1 %
+     - project row
+     - the nominal die rather than 30 mismatch samples and every crossing of its bench rather than tt_3v3_27c, ss_3v0_m40c and ff_3v6_85c
+   * - trimmed_temperature
+     - ``trim.trimmed_temperature_pct``
+     - -0.75 to 0.75 %
+     - project row
+     - the nominal die rather than 30 mismatch samples and every crossing of its bench rather than tt_3v3_27c, ss_3v0_m40c and ff_3v6_85c
+   * - core_current_trim
+     - ``trim.core_least_ua``
+     - 4.4 to 6.6 uA
+     - project row
+     - the nominal die rather than 30 mismatch samples and every crossing of its bench rather than tt_3v3_27c, ss_3v0_m40c and ff_3v6_85c
 
 These sign-off rows on the same benches are not held at the crossings:
 
@@ -241,6 +270,7 @@ Start-up
    :header-rows: 1
 
    * - Corner
+     - trimcode
      - settle (us)
      - final error (%)
      - overshoot (%)
@@ -248,54 +278,173 @@ Start-up
      - 0.9 V settle (us)
      - Status
    * - ss_3v0_m40c
-     - 18.27
+     - 0
+     - 18.74
      - 0.4119
-     - 2.673e-05
-     - 17.97
-     - 18.27
+     - 2.707e-05
+     - 18.34
+     - 18.74
+     - met
+   * - ss_3v0_m40c
+     - -32
+     - 20.94
+     - 4.148
+     - 2.384
+     - 20.64
+     - 20.94
+     - missed: startup_final
+   * - ss_3v0_m40c
+     - 31
+     - 18.83
+     - 4.841
+     - 2.908e-05
+     - 18.43
+     - 18.83
+     - missed: startup_final
+   * - ff_3v0_85c
+     - 0
+     - 19.42
+     - 0.2774
+     - -2.813e-06
+     - 19.12
+     - 19.42
      - met
    * - ff_3v0_85c
-     - 19.1
-     - 0.2767
-     - 3.608e-06
-     - 18.89
-     - 19.1
+     - -32
+     - 18.32
+     - 4.687
+     - 0.005253
+     - 18.02
+     - 18.32
+     - missed: startup_final
+   * - ff_3v0_85c
+     - 31
+     - 19.46
+     - 4.004
+     - 6.459e-06
+     - 19.16
+     - 19.46
+     - missed: startup_final
+   * - ss_3v0_85c
+     - 0
+     - 25.22
+     - 0.6443
+     - 0.0004664
+     - 24.72
+     - 25.22
      - met
    * - ss_3v0_85c
-     - 24.81
-     - 0.6442
-     - 0.0004994
-     - 24.51
-     - 24.81
+     - -32
+     - 22.73
+     - 3.8
+     - 0.2037
+     - 22.23
+     - 22.73
+     - met
+   * - ss_3v0_85c
+     - 31
+     - 25.29
+     - 4.963
+     - 0.0004823
+     - 24.89
+     - 25.29
+     - missed: startup_final
+   * - ss_bcs_3v0_m40c
+     - 0
+     - 15.1
+     - 0.2199
+     - 7.003e-06
+     - 14.8
+     - 15.1
      - met
    * - ss_bcs_3v0_m40c
-     - 14.83
-     - 0.2199
-     - -2.766e-07
-     - 14.63
-     - 14.83
+     - -32
+     - 15.21
+     - 4.747
+     - 1.326
+     - 15.21
+     - 15.21
+     - missed: startup_final
+   * - ss_bcs_3v0_m40c
+     - 31
+     - 15.2
+     - 4.179
+     - 3.972e-06
+     - 14.94
+     - 15.2
+     - missed: startup_final
+   * - ff_wcs_3v6_85c
+     - 0
+     - 21.4
+     - 0.6743
+     - 8.024e-05
+     - 21
+     - 21.4
      - met
    * - ff_wcs_3v6_85c
-     - 20.96
-     - 0.6751
-     - 8.522e-05
-     - 20.66
-     - 20.96
+     - -32
+     - 19.12
+     - 3.777
+     - 0.03022
+     - 18.62
+     - 19.12
+     - met
+   * - ff_wcs_3v6_85c
+     - 31
+     - 21.52
+     - 4.993
+     - 9.382e-05
+     - 21.02
+     - 21.52
+     - missed: startup_final
+   * - ff_3v0_m40c
+     - 0
+     - 14.05
+     - 0.216
+     - 4.887e-06
+     - 13.75
+     - 14.05
      - met
    * - ff_3v0_m40c
-     - 13.74
-     - 0.216
-     - 5.028e-06
-     - 13.54
-     - 13.74
+     - -32
+     - 11.58
+     - 4.75
+     - 0.8504
+     - 11.28
+     - 11.58
+     - missed: startup_final
+   * - ff_3v0_m40c
+     - 31
+     - 14.11
+     - 4.188
+     - 3.949e-06
+     - 13.8
+     - 14.11
+     - missed: startup_final
+   * - ff_3v6_m40c
+     - 0
+     - 12.52
+     - 0.2094
+     - -4.168e-07
+     - 12.32
+     - 12.52
      - met
    * - ff_3v6_m40c
-     - 12.29
-     - 0.2094
-     - -6.153e-07
-     - 12.09
-     - 12.29
-     - met
+     - -32
+     - 12.8
+     - 4.743
+     - 1.45
+     - 12.8
+     - 12.8
+     - missed: startup_final
+   * - ff_3v6_m40c
+     - 31
+     - 12.62
+     - 4.193
+     - 4.212e-06
+     - 12.42
+     - 12.62
+     - missed: startup_final
 
 Drift
 ~~~~~
@@ -316,7 +465,7 @@ Drift
      - 4.824
      - met
    * - ff_3v0_85c
-     - 10.08
+     - 10.13
      - 0.5987
      - 0.5983
      - 5.84
@@ -334,19 +483,19 @@ Drift
      - 5.839
      - met
    * - ff_wcs_3v6_85c
-     - 19.7
+     - 19.69
      - 0.6026
      - 0.604
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 10.08
+     - 10.13
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ff_3v6_m40c
-     - 9.852
+     - 9.905
      - 0.5988
      - 0.5984
      - 5.84
@@ -363,31 +512,31 @@ Buffer loop
      - core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 77.17
+     - 77
      - 4.922
      - met
    * - ff_3v0_85c
-     - 74.6
+     - 74.74
      - 5.84
      - met
    * - ss_3v0_85c
-     - 78.27
+     - 78.4
      - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 73.58
+     - 73.4
      - 5.974
      - met
    * - ff_wcs_3v6_85c
-     - 78
+     - 78.1
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 73.27
+     - 73.04
      - 5.975
      - met
    * - ff_3v6_m40c
-     - 73.25
+     - 73.01
      - 5.975
      - met
 
@@ -405,107 +554,107 @@ Range step
      - VREF low (V)
      - Status
    * - ss_3v0_m40c
-     - 3.103
-     - 3.103
-     - 2.279
+     - 4.055
+     - 4.055
+     - 3.152
      - 0.9037
      - 0.6025
      - met
    * - ff_3v0_85c
-     - 2.136
-     - 2.136
-     - 1.617
+     - 2.816
+     - 2.816
+     - 2.215
      - 0.8975
      - 0.5983
      - met
    * - ss_3v0_85c
-     - 3.27
-     - 3.27
-     - 2.513
+     - 4.244
+     - 4.244
+     - 3.331
      - 0.9058
      - 0.6039
      - met
    * - ss_bcs_3v0_m40c
-     - 2.066
-     - 2.066
-     - 1.5
+     - 2.73
+     - 2.73
+     - 2.121
      - 0.898
      - 0.5987
      - met
    * - ff_wcs_3v6_85c
-     - 3.222
-     - 3.222
-     - 2.456
+     - 4.2
+     - 4.2
+     - 3.302
      - 0.9061
      - 0.604
      - met
    * - ff_3v0_m40c
-     - 2.057
-     - 2.057
-     - 1.486
+     - 2.713
+     - 2.713
+     - 2.11
      - 0.8981
      - 0.5987
      - met
    * - ff_3v6_m40c
-     - 2.059
-     - 2.059
-     - 1.481
+     - 2.713
+     - 2.713
+     - 2.105
      - 0.8981
      - 0.5988
      - met
    * - sf_3v0_m40c
-     - 2.552
-     - 2.552
-     - 1.861
+     - 3.346
+     - 3.346
+     - 2.6
      - 0.9002
      - 0.6001
      - met
    * - sf_3v0_85c
-     - 2.664
-     - 2.664
-     - 2.035
+     - 3.489
+     - 3.489
+     - 2.734
      - 0.9007
      - 0.6005
      - met
    * - fs_3v0_m40c
-     - 2.558
-     - 2.558
-     - 1.87
+     - 3.355
+     - 3.355
+     - 2.603
      - 0.9002
      - 0.6001
      - met
    * - fs_3v0_85c
-     - 2.671
-     - 2.671
-     - 2.045
+     - 3.492
+     - 3.492
+     - 2.747
      - 0.9006
      - 0.6004
      - met
    * - sf_3v6_m40c
-     - 2.545
-     - 2.545
-     - 1.848
+     - 3.348
+     - 3.348
+     - 2.595
      - 0.9003
      - 0.6002
      - met
    * - sf_3v6_85c
-     - 2.654
-     - 2.654
-     - 2.025
+     - 3.483
+     - 3.483
+     - 2.731
      - 0.9008
      - 0.6005
      - met
    * - fs_3v6_m40c
-     - 2.556
-     - 2.556
-     - 1.867
+     - 3.344
+     - 3.344
+     - 2.598
      - 0.9003
      - 0.6002
      - met
    * - fs_3v6_85c
-     - 2.666
-     - 2.666
-     - 2.041
+     - 3.488
+     - 3.488
+     - 2.742
      - 0.9008
      - 0.6005
      - met
@@ -524,17 +673,17 @@ Power-up
      - 0.6 V, vdl late
      - Status
    * - ss_3v0_m40c
-     - 0.4119
-     - 1
-     - 0
-     - 0.4119
-     - 1
-     - met
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - run failed
    * - ff_3v0_85c
-     - -0.2758
+     - -0.2765
      - 1
      - 0
-     - -0.2758
+     - -0.2765
      - 1
      - met
    * - ss_3v0_85c
@@ -552,10 +701,10 @@ Power-up
      - 1
      - met
    * - ff_wcs_3v6_85c
-     - 0.6753
+     - 0.6745
      - 1
      - 0
-     - 0.6753
+     - 0.6745
      - 1
      - met
    * - ff_3v0_m40c
@@ -566,12 +715,12 @@ Power-up
      - 1
      - met
    * - ff_3v6_m40c
-     - -0.2083
-     - 1
-     - 0
-     - -0.2083
-     - 1
-     - met
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - run failed
    * - sf_3v0_m40c
      - 0.02378
      - 1
@@ -580,10 +729,10 @@ Power-up
      - 1
      - met
    * - sf_3v0_85c
-     - 0.07428
+     - 0.07423
      - 1
      - 0
-     - 0.07428
+     - 0.07425
      - 1
      - met
    * - fs_3v0_m40c
@@ -594,10 +743,10 @@ Power-up
      - 1
      - met
    * - fs_3v0_85c
-     - 0.07148
+     - 0.0712
      - 1
      - 0
-     - 0.07148
+     - 0.0712
      - 1
      - met
    * - sf_3v6_m40c
@@ -608,28 +757,252 @@ Power-up
      - 1
      - met
    * - sf_3v6_85c
-     - 0.0898
+     - 0.08975
      - 1
      - 0
-     - 0.0898
+     - 0.08975
      - 1
      - met
    * - fs_3v6_m40c
-     - 0.03028
+     - failed
+     - failed
+     - failed
+     - failed
+     - failed
+     - run failed
+   * - fs_3v6_85c
+     - 0.08573
      - 1
      - 0
-     - 0.03028
+     - 0.08573
      - 1
      - met
+
+Trim
+~~~~
+
+.. list-table:: Trim
+   :header-rows: 1
+
+   * - Corner
+     - least step (%)
+     - greatest step (%)
+     - code -32 (%)
+     - code 31 (%)
+     - code
+     - untrimmed (%)
+     - trimmed at 27 C (%)
+     - trimmed, -40 to 85 C (%)
+     - reach (%)
+     - least core current (uA)
+     - Status
+   * - ss_3v0_m40c
+     - 0.1336
+     - 0.146
+     - -4.472
+     - 4.332
+     - -5
+     - 0.6399
+     - -0.06112
+     - -0.2927
+     - 4.332
+     - 4.824
+     - met
+   * - ff_3v0_85c
+     - 0.1331
+     - 0.1413
+     - -4.471
+     - 4.339
+     - 1
+     - -0.1536
+     - -0.01312
+     - -0.1397
+     - 4.339
+     - 5.84
+     - met
+   * - ss_3v0_85c
+     - 0.1336
+     - 0.146
+     - -4.472
+     - 4.332
+     - -5
+     - 0.6399
+     - -0.06112
+     - -0.2927
+     - 4.332
+     - 4.824
+     - met
+   * - ss_bcs_3v0_m40c
+     - 0.1307
+     - 0.1415
+     - -4.466
+     - 4.336
+     - 1
+     - -0.1585
+     - -0.0181
+     - -0.1437
+     - 4.336
+     - 5.839
+     - met
+   * - ff_wcs_3v6_85c
+     - 0.1345
+     - 0.1454
+     - -4.477
+     - 4.336
+     - -5
+     - 0.648
+     - -0.055
+     - -0.2752
+     - 4.336
+     - 4.826
+     - met
+   * - ff_3v0_m40c
+     - 0.1331
+     - 0.1413
+     - -4.471
+     - 4.339
+     - 1
+     - -0.1536
+     - -0.01312
+     - -0.1397
+     - 4.339
+     - 5.84
+     - met
+   * - ff_3v6_m40c
+     - 0.1332
+     - 0.1412
+     - -4.471
+     - 4.339
+     - 1
+     - -0.1536
+     - -0.01312
+     - -0.1277
+     - 4.339
+     - 5.84
+     - met
+   * - sf_3v0_m40c
+     - 0.1328
+     - 0.1422
+     - -4.472
+     - 4.338
+     - -1
+     - 0.1485
+     - 0.01549
+     - -0.109
+     - 4.338
+     - 5.276
+     - met
+   * - sf_3v0_85c
+     - 0.1328
+     - 0.1422
+     - -4.472
+     - 4.338
+     - -1
+     - 0.1485
+     - 0.01549
+     - -0.109
+     - 4.338
+     - 5.276
+     - met
+   * - fs_3v0_m40c
+     - 0.1337
+     - 0.142
+     - -4.471
+     - 4.336
+     - -1
+     - 0.1456
+     - 0.01165
+     - -0.1123
+     - 4.336
+     - 5.275
+     - met
+   * - fs_3v0_85c
+     - 0.1337
+     - 0.142
+     - -4.471
+     - 4.336
+     - -1
+     - 0.1456
+     - 0.01165
+     - -0.1123
+     - 4.336
+     - 5.275
+     - met
+   * - sf_3v6_m40c
+     - 0.1328
+     - 0.1422
+     - -4.472
+     - 4.338
+     - -1
+     - 0.1485
+     - 0.01549
+     - -0.09983
+     - 4.338
+     - 5.276
+     - met
+   * - sf_3v6_85c
+     - 0.1328
+     - 0.1422
+     - -4.472
+     - 4.338
+     - -1
+     - 0.1485
+     - 0.01549
+     - -0.09983
+     - 4.338
+     - 5.276
+     - met
+   * - fs_3v6_m40c
+     - 0.1337
+     - 0.142
+     - -4.471
+     - 4.336
+     - -1
+     - 0.1456
+     - 0.01165
+     - -0.1042
+     - 4.336
+     - 5.276
+     - met
    * - fs_3v6_85c
-     - 0.08602
-     - 1
-     - 0
-     - 0.08602
-     - 1
+     - 0.1337
+     - 0.142
+     - -4.471
+     - 4.336
+     - -1
+     - 0.1456
+     - 0.01165
+     - -0.1042
+     - 4.336
+     - 5.276
      - met
 
 Open items
 ----------
 
-Every row is met at every crossing it runs at.
+These rows are missed at a crossing:
+
+- startup_final (startup.final_error_pct) is 4.148 at ss_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.841 at ss_3v0_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.687 at ff_3v0_85c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.004 at ff_3v0_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.963 at ss_3v0_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.747 at ss_bcs_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.179 at ss_bcs_3v0_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.993 at ff_wcs_3v6_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.75 at ff_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.188 at ff_3v0_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.743 at ff_3v6_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.193 at ff_3v6_m40c trimcode=31, against at most 4 %.
+- powerup_absent (powerup.absent_error_pct) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_absent (powerup.absent_error_pct) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_absent (powerup.absent_error_pct) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_absent_range (powerup.absent_range06) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_absent_range (powerup.absent_range06) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_absent_range (powerup.absent_range06) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_late (powerup.late_error_pct) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_late (powerup.late_error_pct) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_late (powerup.late_error_pct) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_late_range (powerup.late_range06) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_late_range (powerup.late_range06) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- powerup_late_range (powerup.late_range06) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).

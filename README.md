@@ -74,30 +74,30 @@ The distance of LU.b is Euclidean, and every part of the N+ area must be in reac
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 89bf741, on 2026-12-26, with 8 cores and an empty HOME, which took 23.2 minutes and 139 CPU-minutes (`make datasheet` and `make noise-record`, outside CI, shared the machine during it). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them. Its verdict was SIGNOFF PASS: every row was met, and the three planted circuit faults were caught. `signoff/pending` holds no row.
+Figures from one run of `.ci/run` on a clean clone of commit 23c8b57, on 2026-12-26, with 8 cores and an empty HOME, which took 39.1 minutes and 212 CPU-minutes (user 209.7 and system 1.9). `make crossings` shared the machine for the whole of that run, so the minutes are longer than on an idle machine; the run before it, of commit f2b8eaf with nothing else running, took 26.6 minutes and 193 CPU-minutes, but the trim fault's patch did not apply there, so it ran no fault reruns of the trim bench. Both are over the 30 minutes and 150 CPU-minutes that CI is meant to stay under: the trim bench alone took about 70 minutes of CPU, 93 runs of 39 s on average, and its fault three more runs of 2 to 5 minutes. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, trim, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them, and at trim code 0 unless it names a code. Its verdict was SIGNOFF PASS: every row was met, and the four planted circuit faults were caught. `signoff/pending` holds no row.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
 | VREF error, worse of both ranges, whole chain, typical corner | at most 4 | 0.14693 | % | tt_3v3_27c | met on the extracted core |
 | VREF error, worse of both ranges, whole chain, each corner at its own temperature | at most 4 | 0.41183 | % | ss_3v0_m40c | met on the extracted core |
-| AVDD current with the 100 kOhm load, worse range | at most 80 | 64.825 | uA | tt_3v3_27c | met on the extracted core |
-| VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | -1.4817 | % | ff_3v6_85c temp=27 sample 1 | met on the extracted core |
-| VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 1.502 | % | ss_3v0_m40c temp=27 sample 29 | met on the extracted core |
-| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 19.205 | ppm/C | ss_3v0_m40c | met on the extracted core |
-| box-method drift at the typical corner | at most 30 | 9.6132 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
-| DC supply rejection at VREF, worse range | at least 50 | 74.793 | dB | tt_3v3_27c | met on the extracted core |
-| DC supply rejection at VREF, stretch | at least 65 | 74.793 | dB | tt_3v3_27c | met on the extracted core (stretch) |
-| peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 0.52687 | mV | ss_3v0_m40c | met on the extracted core |
-| from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 18.266 | us | ss_3v0_m40c | met on the extracted core |
-| from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 3.1025 | us | ss_3v0_m40c | met on the extracted core |
-| phase margin of the bandgap core loop | at least 45 | 65.87 | deg | ff_3v6_85c | met on the extracted core |
-| phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 74.57 | deg | ff_3v6_85c | met on the extracted core |
+| AVDD current with the 100 kOhm load, worse range | at most 80 | 65.276 | uA | tt_3v3_27c | met on the extracted core |
+| VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | 1.5487 | % | ss_3v0_m40c temp=27 sample 29 | met on the extracted core |
+| VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 1.553 | % | ss_3v0_m40c temp=27 sample 29 | met on the extracted core |
+| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 19.204 | ppm/C | ss_3v0_m40c | met on the extracted core |
+| box-method drift at the typical corner | at most 30 | 9.6131 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
+| DC supply rejection at VREF, worse range | at least 50 | 74.792 | dB | tt_3v3_27c | met on the extracted core |
+| DC supply rejection at VREF, stretch | at least 65 | 74.792 | dB | tt_3v3_27c | met on the extracted core (stretch) |
+| peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 0.53829 | mV | ss_3v0_m40c | met on the extracted core |
+| from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 18.743 | us | ss_3v0_m40c | met on the extracted core |
+| from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 4.0553 | us | ss_3v0_m40c | met on the extracted core |
+| phase margin of the bandgap core loop | at least 45 | 65.5 | deg | ff_3v6_85c | met on the extracted core |
+| phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 74.72 | deg | ff_3v6_85c | met on the extracted core |
 | largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | 0.5211 | mV | ff_3v6_85c | met on the extracted core |
-| start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 18.463 | us | ss_3v0_m40c sample 21 | met on the extracted core |
-| peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 2.6726e-05 | % | ss_3v0_m40c | met on the extracted core |
-| start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 2.9629e-05 | % | ss_3v0_m40c sample 26 | met on the extracted core |
+| start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 18.989 | us | ss_3v0_m40c sample 1 | met on the extracted core |
+| peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 2.7068e-05 | % | ss_3v0_m40c | met on the extracted core |
+| start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 3.0646e-05 | % | ss_3v0_m40c sample 30 | met on the extracted core |
 | VREF error 40 us after the supply ramp, worse range, so a start-up into a false state fails | at most 4 | 0.41187 | % | ss_3v0_m40c | met on the extracted core |
-| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 58.155 | ppm/C | ss_3v0_m40c sample 20 | met on the extracted core |
+| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 58.119 | ppm/C | ss_3v0_m40c sample 20 | met on the extracted core |
 | open-loop gain of the error amplifier in the closed core loop, which sets the supply rejection | at least 80 | 117.31 | dB | tt_3v3_27c | met on the extracted core |
 | core branch current beside the accuracy figures, within 20% of its 5.5 uA nominal | at least 4.4, at most 6.6 | 4.8179 | uA | ss_3v0_m40c temp=27 sample 27 | met on the extracted core |
 | least core branch current over the temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.8242 | uA | ss_3v0_m40c | met on the extracted core |
@@ -106,13 +106,20 @@ Figures from one run of `.ci/run` on a clean clone of commit 89bf741, on 2026-12
 | core branch current at the buffer loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9216 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current before the supply square wave, within 20% of nominal | at least 4.4, at most 6.6 | 4.9216 | uA | ss_3v0_m40c | met on the extracted core |
 | tap ratio of the 0.6 V range, vtap over the top of the string, fitted from a simulation of rangenet (10/15 by design) | at least 0.66, at most 0.673 | 0.66667 | V/V | ff_3v6_85c | met on the extracted core |
-| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, both ranges | at most 3 | 0.2055 | dB | ff_3v6_85c | met on the extracted core |
+| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, both ranges | at most 3 | 0.3568 | dB | ff_3v6_85c | met on the extracted core |
 | core branch current at the model bench's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.922 | uA | ss_3v0_m40c | met on the extracted core |
-| least supply rejection at VREF from 1 Hz to 10 MHz, worse range, with 100 kOhm and 5 pF | at least 40 | 41.218 | dB | ff_3v6_85c | met on the extracted core |
-| DC supply rejection at VREF, worse range, with margin over the stretch row | at least 70 | 74.793 | dB | tt_3v3_27c | met on the extracted core |
-| start-up overshoot, worse range, with margin under the 5% row | at most 4 | 2.6726e-05 | % | ss_3v0_m40c | met on the extracted core |
-| start-up overshoot over 30 mismatch samples at the corner where it is greatest | at most 4 | 2.9629e-05 | % | ss_3v0_m40c sample 26 | met on the extracted core |
-| peak VREF deviation under the 100 mV, 20 MHz supply square wave, worse range, drawn core from its extraction | at most 1.5 | 0.52687 | mV | ss_3v0_m40c | met on the extracted core |
+| least supply rejection at VREF from 1 Hz to 10 MHz, worse range, with 100 kOhm and 5 pF | at least 40 | 42.385 | dB | ff_3v6_85c | met on the extracted core |
+| DC supply rejection at VREF, worse range, with margin over the stretch row | at least 70 | 74.792 | dB | tt_3v3_27c | met on the extracted core |
+| start-up overshoot, worse range, with margin under the 5% row | at most 4 | 2.7068e-05 | % | ss_3v0_m40c | met on the extracted core |
+| start-up overshoot over 30 mismatch samples at the corner where it is greatest | at most 4 | 3.0646e-05 | % | ss_3v0_m40c sample 30 | met on the extracted core |
+| peak VREF deviation under the 100 mV, 20 MHz supply square wave, worse range, drawn core from its extraction | at most 1.5 | 0.53829 | mV | ss_3v0_m40c | met on the extracted core |
+| least and greatest step of VREF between consecutive trim codes, at 27 C and 3.3 V, every step positive | at most 0.15 | 0.14604 | % | ss_3v0_m40c | met on the extracted core |
+| lesser of the two ends of the trim code, VREF at code -32 below and at code 31 above code 0, at 27 C and 3.3 V | at least 4 | 4.3317 | % | ss_3v0_m40c | met on the extracted core |
+| AVDD current with the 100 kOhm load, worse range, at both ends of the trim code | at most 80 | 65.668 | uA | tt_3v3_27c trimcode=31 | met on the extracted core |
+| least supply rejection at VREF from 1 Hz to 10 MHz, worse range, at both ends of the trim code | at least 40 | 40.417 | dB | ff_3v6_85c trimcode=-32 | met on the extracted core |
+| VREF error from 0.6 V at 27 C and 3.3 V at the code that the tester's search chose | at least -0.1, at most 0.1 | 0.069951 | % | tt_3v3_27c sample 16 | met on the extracted core |
+| worst VREF error from 0.6 V over -40 to 85 C at the corner's supply, at the code chosen at 27 C | at least -0.75, at most 0.75 | -0.47633 | % | ss_3v0_m40c sample 20 | met on the extracted core |
+| least core branch current over the trimmed temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.7556 | uA | ss_3v0_m40c sample 21 | met on the extracted core |
 
 
 `signoff/bgcore.toml` judges the drawn core alone, and its verdict in the same run was SIGNOFF PASS bgcore.
@@ -122,11 +129,11 @@ Figures from one run of `.ci/run` on a clean clone of commit 89bf741, on 2026-12
 | DRC, the kit's KLayout deck | 0 errors |
 | LVS, Magic and Netgen | match |
 | area | 421.2 by 447.8 um (0.189 mm2) |
-| phase margin of the core loop, extracted core | 68.53 deg at tt_3v3_27c, 72.25 deg at ss_3v0_m40c, 65.87 deg at ff_3v6_85c (at least 45) |
+| phase margin of the core loop, extracted core | 68.3 deg at tt_3v3_27c, 72.12 deg at ss_3v0_m40c, 65.5 deg at ff_3v6_85c (at least 45) |
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
 | LU.b and wide-metal spacing, the project's own script (`make rules`, in the same CI run) | 0 violations of each rule |
 
-A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors), with power-up on a 1 ms supply ramp with vdl absent and late, are recorded in `doc/crossings.rst` from `make crossings` at commit 89bf741, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic. Each bench there is held to every locked and project row on its figures, and every bound was met. The start-up settles within 24.8 us at every crossing (ss_3v0_85c is the slowest) with an overshoot below 0.001%.
+A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors) are recorded in `doc/crossings.rst` from `make crossings` at commit 23c8b57, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic. There the trim bench reads every code at every crossing, and the start-up bench runs at codes -32 and 31 as well as at code 0. Every bound on the trim bench's figures was met at every crossing. Two kinds of bound were missed, and both are open items of that record. The start-up bench's final error from 0.6 V or 0.9 V (`startup_final`, at most 4%) reads 4.0% to 5.0% at twelve of the end-code runs, because the trim moves VREF by -4.5% and +4.3% there on purpose, so that bound does not apply at the ends of the code, while the start-up time and overshoot bounds were met there (the slowest start-up 25.3 us, and at code -32 an overshoot of up to 2.4%, because the copy of the sign leg comes up late). The power-up bench, a 1 ms supply ramp with vdl absent and late, stopped on a time step in the Q2 array at 0.26 to 0.34 ms at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c and gave no figure there, so the range and trim latches' power-up state with vdl absent or late is shown at the other twelve crossings only. At 89bf741, before the trim block, that bench met its bounds at every crossing.
 
 ## Planted faults
 
@@ -160,7 +167,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C and trim code 0 from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the runs above took 27.8 and 24.4 minutes on 8 cores.
+`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 39.1 minutes on 8 cores with `make crossings` beside it, and 26.6 minutes without the trim fault's reruns and alone.
 
 ### Tools
 
