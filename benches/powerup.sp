@@ -16,7 +16,9 @@ cload vref 0 5p
 .control
 set num_threads=1
 save v(vref) v(sup) v(xdut.xchain.xrangenet.sello) v(xdut.xchain.xrangenet.selhi)
-tran 1u 2.2m
+* at the default 1 us maximum step the q2 array stopped the run on a time step at 0.26 to 0.34 ms at three
+* cold crossings once the trim block was in
+tran 1u 2.2m 0 100n
 
 * vdl absent, from the end of the ramp until vdl starts
 meas tran vref_absent avg v(vref) from=1.9m to=2m

@@ -333,7 +333,9 @@ def main(argv=None):
         return 2
     unset = defaults(config)
 
-    # run every bench at the crossings and conditions of its rows
+    # run every bench at the crossings and conditions of its rows. The tree is named before the run, because a
+    # commit made during it would otherwise be credited with figures that it did not produce.
+    state = describe_run(root)
     command = ["signoff", "sim", args.config, *BENCHES, "-j", str(args.jobs), "--samples", "0", "--out", args.out]
     started = time.monotonic()
     done = subprocess.run(command, capture_output=True, text=True)
@@ -422,7 +424,7 @@ def main(argv=None):
     text += ["",
              f"{netlists} The cells, benches and solver options (``{config['spice']['options']}``) are those of the "
              f"sign-off configuration, which is checked before the run. This file was written by ``make crossings`` "
-             f"on {date}, {describe_run(root)}, in {minutes:.1f} minutes. That target runs ``{shown}`` "
+             f"on {date}, {state}, in {minutes:.1f} minutes. That target runs ``{shown}`` "
              f"and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code "
              f"{done.returncode}.", "", verdict, ""]
 

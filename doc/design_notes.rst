@@ -72,6 +72,9 @@ Trim code in a DC sweep
 Readings of the trim search
    A code read twice can differ by a few uV of settling, and printed to six digits a reading can round onto the target, so a later reading once contradicted the search's own decision. The deck now prints each reading as its offset from the target, and the first reading of a code is kept.
 
+Power-up ramp with the trim block
+   With the trim block in, the 1 ms power-up bench stopped on a time step in the Q2 array at 0.26 to 0.34 ms at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c, at its default maximum step of 1 us (least step 1e-17 s). At a 100 ns maximum step the three runs came up on the 0.6 V range with errors of 0.41%, -0.21% and 0.03%, as before the trim, in about 2 minutes each.
+
 Operating point of the whole chain
    ngspice's operating point does not converge on the chain from a cold start: Newton fails, gmin and source stepping fail, and the pseudo-transient stops with 'timestep too small'. A transient from a supply ramp settles without trouble. The AC and DC benches therefore run through ``measure/settled.py``, which powers the deck's circuit up from zero and gives the settled node voltages to the deck as ``.nodeset`` lines. The supplies of those benches carry a DC value and a ramp, so the transient ramps and the operating point uses the DC value.
 

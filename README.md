@@ -74,7 +74,7 @@ The distance of LU.b is Euclidean, and every part of the N+ area must be in reac
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 23c8b57, on 2026-12-26, with 8 cores and an empty HOME, which took 39.1 minutes and 212 CPU-minutes (user 209.7 and system 1.9). `make crossings` shared the machine for the whole of that run, so the minutes are longer than on an idle machine; the run before it, of commit f2b8eaf with nothing else running, took 26.6 minutes and 193 CPU-minutes, but the trim fault's patch did not apply there, so it ran no fault reruns of the trim bench. Both are over the 30 minutes and 150 CPU-minutes that CI is meant to stay under: the trim bench alone took about 70 minutes of CPU, 93 runs of 39 s on average, and its fault three more runs of 2 to 5 minutes. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, trim, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them, and at trim code 0 unless it names a code. Its verdict was SIGNOFF PASS: every row was met, and the four planted circuit faults were caught. `signoff/pending` holds no row.
+Figures from one run of `.ci/run` on a clean clone of commit 2b75bf2, on 2026-12-26, with 8 cores, an empty HOME and nothing else running on the machine, which took 29.5 minutes and 198 CPU-minutes (user 196.3 and system 1.8). That is over the 150 CPU-minutes that CI is meant to stay under: the trim bench alone took about 70 minutes of CPU, 93 runs of 39 s on average, and the reruns of its planted fault about 11 more. The run of 23c8b57, whose circuits, benches and rows are the same, gave the same figure in every row, in 39.1 minutes and 212 CPU-minutes while `make crossings` shared the machine. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, trim, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them, and at trim code 0 unless it names a code. Its verdict was SIGNOFF PASS: every row was met, and the four planted circuit faults were caught. `signoff/pending` holds no row. After that run `trim_step` gained a lower bound of 0, because signoff fails a negative figure under a lone upper bound only when its magnitude exceeds the bound, so a small negative step would have passed. The least step in that run was 0.13307% (ss_3v0_m40c).
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Figures from one run of `.ci/run` on a clean clone of commit 23c8b57, on 2026-12
 | start-up overshoot, worse range, with margin under the 5% row | at most 4 | 2.7068e-05 | % | ss_3v0_m40c | met on the extracted core |
 | start-up overshoot over 30 mismatch samples at the corner where it is greatest | at most 4 | 3.0646e-05 | % | ss_3v0_m40c sample 30 | met on the extracted core |
 | peak VREF deviation under the 100 mV, 20 MHz supply square wave, worse range, drawn core from its extraction | at most 1.5 | 0.53829 | mV | ss_3v0_m40c | met on the extracted core |
-| least and greatest step of VREF between consecutive trim codes, at 27 C and 3.3 V, every step positive | at most 0.15 | 0.14604 | % | ss_3v0_m40c | met on the extracted core |
+| least and greatest step of VREF between consecutive trim codes, at 27 C and 3.3 V, every step positive | at most 0.15 (at least 0 since the run) | 0.14604 | % | ss_3v0_m40c | met on the extracted core |
 | lesser of the two ends of the trim code, VREF at code -32 below and at code 31 above code 0, at 27 C and 3.3 V | at least 4 | 4.3317 | % | ss_3v0_m40c | met on the extracted core |
 | AVDD current with the 100 kOhm load, worse range, at both ends of the trim code | at most 80 | 65.668 | uA | tt_3v3_27c trimcode=31 | met on the extracted core |
 | least supply rejection at VREF from 1 Hz to 10 MHz, worse range, at both ends of the trim code | at least 40 | 40.417 | dB | ff_3v6_85c trimcode=-32 | met on the extracted core |
@@ -133,7 +133,7 @@ Figures from one run of `.ci/run` on a clean clone of commit 23c8b57, on 2026-12
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
 | LU.b and wide-metal spacing, the project's own script (`make rules`, in the same CI run) | 0 violations of each rule |
 
-A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors) are recorded in `doc/crossings.rst` from `make crossings` at commit 23c8b57, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic. There the trim bench reads every code at every crossing, and the start-up bench runs at codes -32 and 31 as well as at code 0. Every bound on the trim bench's figures was met at every crossing. Two kinds of bound were missed, and both are open items of that record. The start-up bench's final error from 0.6 V or 0.9 V (`startup_final`, at most 4%) reads 4.0% to 5.0% at twelve of the end-code runs, because the trim moves VREF by -4.5% and +4.3% there on purpose, so that bound does not apply at the ends of the code, while the start-up time and overshoot bounds were met there (the slowest start-up 25.3 us, and at code -32 an overshoot of up to 2.4%, because the copy of the sign leg comes up late). The power-up bench, a 1 ms supply ramp with vdl absent and late, stopped on a time step in the Q2 array at 0.26 to 0.34 ms at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c and gave no figure there, so the range and trim latches' power-up state with vdl absent or late is shown at the other twelve crossings only. At 89bf741, before the trim block, that bench met its bounds at every crossing.
+A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors) are recorded in `doc/crossings.rst` from `make crossings` at commit 23c8b57, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic. There the trim bench reads every code at every crossing, and the start-up bench runs at codes -32 and 31 as well as at code 0. Every bound on the trim bench's figures was met at every crossing. Two kinds of bound were missed, and both are open items of that record. The start-up bench's final error from 0.6 V or 0.9 V (`startup_final`, at most 4%) reads 4.0% to 5.0% at twelve of the end-code runs, because the trim moves VREF by -4.5% and +4.3% there on purpose, so that bound does not apply at the ends of the code, while the start-up time and overshoot bounds were met there (the slowest start-up 25.3 us, and at code -32 an overshoot of up to 2.4%, because the copy of the sign leg comes up late). The power-up bench, a 1 ms supply ramp with vdl absent and late, stopped on a time step in the Q2 array at 0.26 to 0.34 ms at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c and gave no figure there, so the record shows the range and trim latches' power-up state with vdl absent or late at the other twelve crossings only. The bench now runs at a 100 ns maximum step, with which those three runs, repeated on copies of their run folders outside `make crossings`, came up on the 0.6 V range with errors of 0.41%, -0.21% and 0.03%. The record was not written again with it.
 
 ## Planted faults
 
@@ -167,7 +167,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C and trim code 0 from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 39.1 minutes on 8 cores with `make crossings` beside it, and 26.6 minutes without the trim fault's reruns and alone.
+`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record, `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 29.5 minutes on 8 cores.
 
 ### Tools
 
