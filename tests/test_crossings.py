@@ -283,6 +283,6 @@ def test_record_says_what_ran_and_what_was_missed(monkeypatch, tmp_path, step, m
     assert "startup (trimcode 0, -32 and 31)" in text
     if missed:
         assert f"Bounds were missed in {missed} runs" in text
-        assert "trim_step (trim.step_pct) is -0.2 at fs_3v6_85c, against at most 0.15 %." in text
+        assert "trim_step (trim.step_pct) is -0.2 at fs_3v6_85c, against 0 to 0.15 %." in text
     else:
         assert "Every bound was met at every run." in text
