@@ -21,9 +21,34 @@ save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 * another false state, so the sweep has room to stay on the powered-up solution
 option itl2=1000
 * each point re-evaluates every device at its temperature, so the sweep takes 12.5 C steps and a
-* parabola through each extreme and its neighbours gives the peak that falls between two points
-dc temp -40 85 12.5
-let vr = v(vref)
+* parabola through each extreme and its neighbours gives the peak that falls between two points.
+* with the core's arrays simulated as one instance a group (measure.settled), the step after an operating
+* point at -30 C or colder did not converge in those 1000 iterations, and the gmin stepping that followed
+* took 20 s, while steps that start at -25 C or warmer converged at once. so -40 C and -27.5 C are operating
+* points of their own from the power-up's seed, and the sweep starts at -15 C. vectors made before the
+* first analysis stay in the constants plot, which every analysis sees, so the points are gathered there
+let vr = vector(11)
+let branch = vector(11)
+option temp=-40
+op
+let vr[0] = v(vref)
+let branch[0] = @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+option temp=-27.5
+op
+let vr[1] = v(vref)
+let branch[1] = @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+dc temp -15 85 12.5
+let warm = v(vref)
+let warm_branch = @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
+let point = 2
+while point lt 11
+  let vr[point] = warm[point - 2]
+  let branch[point] = warm_branch[point - 2]
+  let point = point + 1
+end
+let temps = 12.5*vector(11) - 40
+setscale temps
+let curve = vr
 let index = vector(length(vr))
 let last = length(vr) - 2
 let top = max(1, min(last, vecmax(index*(vr ge vecmax(vr)))))
@@ -48,13 +73,13 @@ let lowest = vecmin(vr) - inside*max(vecmin(vr) - vertex, 0)
 * 27 C lies between the points at 22.5 C and 35 C
 let nominal = vr[5] + 0.36*(vr[6] - vr[5])
 let box = 1e6*(highest - lowest)/(nominal*125)
-let core = 1e6*16/5.5*abs(@n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids])
+let core = 1e6*16/5.5*abs(branch)
 let core_nominal = core[5] + 0.36*(core[6] - core[5])
 let core_least = vecmin(core)
 let cold = vr[0]
 let hot = vr[10]
 set wr_singlescale
-wrdata drift_curve.txt vr
+wrdata drift_curve.txt curve
 echo "box_ppm = $&box"
 echo "vref27_v = $&nominal"
 echo "vref_cold_v = $&cold"

@@ -27,10 +27,22 @@ cload vref 0 5p
 .control
 set num_threads=1
 save v(vref) v(va) v(vg) v(top) i(viref) i(vibias)
-* room for Newton at each step, so that the sweep stays on the powered-up solution (see drift.sp)
+* room for Newton at each step, so that the sweep stays on the powered-up solution (see drift.sp). the
+* points below -15 C are operating points of their own from the power-up's seed, because a step after an
+* operating point at -30 C or colder did not converge on the grouped arrays (see drift.sp); each point
+* and then the sweep are written to the one table, the first write starting it afresh
 option itl2=1000
-dc temp -40 85 5
 set wr_singlescale
+unset appendwrite
+foreach cold -40 -35 -30 -25 -20
+  option temp=$cold
+  op
+  let temp = $cold
+  setscale temp
+  wrdata model_chain.txt v(vref) v(va) v(vg) v(top) i(viref) i(vibias)
+  set appendwrite
+end
+dc temp -15 85 5
 wrdata model_chain.txt v(vref) v(va) v(vg) v(top) i(viref) i(vibias)
 .endc
 .end

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from measure.settled import SettleError, figures, ngspice, settle_and_run, split_deck
+from measure.settled import SettleError, figures, ngspice, settle_and_run, signoff_environment, split_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -329,10 +329,7 @@ def complex_columns(data, count):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    folder, header, netlist = signoff_environment()
     try:
         corner_temp = float(os.environ["SIGNOFF_TEMP"])
         supply = float(os.environ["SIGNOFF_VDD"])

@@ -46,6 +46,23 @@ OPERATING_POINT_LOST = ("source stepping failed", "Transient op")
 HBT = "npn13G2"
 HBT_OFF = "npn13g2_off"
 
+# the drawn core's arrays are 36 and 288 unit npn13G2 on the same four nets, and one VBIC instance a
+# unit took most of each time point. Units that share a subcircuit, their nets and their parameters are
+# simulated as one instance of a copy of the kit's subcircuit with m set to their count. Every current,
+# charge and conductance of the unit scales with m, and its resistances with 1/m, so each unit sits at
+# the same internal voltages and the group is the same circuit. The one term that does not scale is
+# ngspice's gmin, 1 pS across each junction of each instance: 288 separate units at 9 nA each sat 4.9 uV
+# lower in VBE than one instance of 288 at the default gmin, and within 1 nV of it at a gmin of 1e-16.
+# In a mismatch sample the kit draws each unit's area with agauss(1, 0.1); the group's area is the mean
+# of its units' areas, spread by 0.1/sqrt(count), so the copy draws one area with that spread. Over 200
+# seeds, 288 units apart and a group of 288 gave VBE spreads of 0.157 and 0.156 mV and means 12 uV
+# apart. The distribution is the same, the draws are not: a sample's figures differ from those of the
+# units apart, as they would with other seeds.
+HBT_GROUP = "npn13g2_group"
+GROUP_OFF = "npn13g2_group_off"
+AGAUSS = re.compile(r"agauss\(\s*([^,()]+?)\s*,\s*([^,()]+?)\s*,", re.I)
+MULTIPLIER = re.compile(r"(^|\s)m\s*=", re.I)
+
 
 class SettleError(RuntimeError):
     pass
@@ -188,8 +205,10 @@ def kit_hbt(header):
     raise SettleError(f"{library} section {section}: no {HBT} subcircuit")
 
 
-def hbt_off(lines):
-    """The kit's npn13G2 subcircuit renamed, with its model renamed and 'off' on its transistor."""
+def hbt_copy(lines, name, off=False, grouped=False):
+    """The kit's npn13G2 subcircuit renamed name, with its model renamed name_vbic. With off, its transistor
+    carries 'off'. With grouped, it takes a parameter count, the number of units that one instance with m set
+    to count stands for, and each agauss in it has its variation divided by sqrt(count)."""
     model = None
     for line in lines:
         if line[:1].lower() == "q":
@@ -200,24 +219,80 @@ def hbt_off(lines):
     copied = []
     for line in lines:
         if line.lower().split()[:2] == [".subckt", HBT.lower()]:
-            line = re.sub(HBT, HBT_OFF, line, count=1, flags=re.I)
-        line = rename.sub(f"{HBT_OFF}_vbic", line)
-        if line[:1].lower() == "q":
+            copied.append(re.sub(HBT, name, line, count=1, flags=re.I))
+            if grouped:
+                copied.append(".param count=1")
+            continue
+        line = rename.sub(f"{name}_vbic", line)
+        if off and line[:1].lower() == "q":
             line = f"{line.rstrip()} off"
+        if grouped and "agauss" in line.lower():
+            line, found = AGAUSS.subn(r"agauss(\1, (\2)/sqrt(count),", line)
+            if found != line.lower().count("agauss"):
+                raise SettleError(f"{HBT}: an agauss that is not read here, in '{line.strip()}'")
         copied.append(line)
     return copied
 
 
-def netlist_with_hbt_off(netlist, header, folder, stem=""):
-    """A copy of the cells whose HBT instances use the copy with 'off', with that copy in front."""
-    instance = re.compile(rf"^(x\S*\s.*?\s){HBT}(\s|$)", re.I)
+def hbt_off(lines):
+    """The kit's npn13G2 subcircuit renamed, with its model renamed and 'off' on its transistor."""
+    return hbt_copy(lines, HBT_OFF, off=True)
+
+
+def grouped_hbts(lines):
+    """The lines with the instances of npn13G2 that share a subcircuit, their four nets and their parameters
+    written as one instance of the grouped copy, with m and count set to their number, where the first of them
+    stood. An instance that has its own m or a continuation line is left as it is. Returns the lines, the
+    number of units grouped and the number of groups."""
+    kept, first, counts, scope = [], {}, {}, None
+    for number, line in enumerate(lines):
+        words = line.split()
+        lowered = [word.lower() for word in words]
+        if lowered[:1] == [".subckt"]:
+            scope = lowered[1:2]
+        elif lowered[:1] == [".ends"]:
+            scope = None
+        following = lines[number + 1].lstrip()[:1] if number + 1 < len(lines) else ""
+        if (len(words) >= 6 and lowered[0].startswith("x") and lowered[5] == HBT.lower() and following != "+"
+                and not MULTIPLIER.search(" ".join(words[6:]))):
+            key = (str(scope), *lowered[1:5], *sorted(lowered[6:]))
+            if key in first:
+                counts[key] += 1
+                continue
+            first[key], counts[key] = len(kept), 1
+        kept.append(line)
+    groups = [key for key in first if counts[key] > 1]
+    for key in groups:
+        words = kept[first[key]].split()
+        kept[first[key]] = " ".join([*words[:5], HBT_GROUP, *words[6:], f"m={counts[key]}", f"count={counts[key]}"])
+    return kept, sum(counts[key] for key in groups), len(groups)
+
+
+def netlist_grouped(netlist, header, folder):
+    """A copy of the cells, in folder, whose parallel npn13G2 units are grouped, with the grouped copy of the
+    corner's npn13G2 in front."""
     original = Path(netlist).read_text().splitlines()
-    cells = [instance.sub(rf"\g<1>{HBT_OFF}\g<2>", line) for line in original]
+    lines, units, groups = grouped_hbts(original)
+    copy = hbt_copy(kit_hbt(header), HBT_GROUP, grouped=True) if groups else []
+    path = Path(folder).resolve() / "cells_grouped.spice"
+    path.write_text("\n".join([f"* cells with {units} parallel npn13G2 units in {groups} instances, written by measure.settled",
+                                *copy, *lines, ""]))
+    return path
+
+
+def netlist_with_hbt_off(netlist, header, folder, stem=""):
+    """A copy of the cells whose HBT instances, single or grouped, use the copies with 'off', with those copies in
+    front."""
+    single = re.compile(rf"^(x\S*\s.*?\s){HBT}(\s|$)", re.I)
+    group = re.compile(rf"^(x\S*\s.*?\s){HBT_GROUP}(\s|$)", re.I)
+    original = Path(netlist).read_text().splitlines()
+    cells = [group.sub(rf"\g<1>{GROUP_OFF}\g<2>", single.sub(rf"\g<1>{HBT_OFF}\g<2>", line)) for line in original]
     if cells == original:
         raise SettleError(f"{netlist}: no {HBT} instance")
+    kit = kit_hbt(header)
     path = Path(folder) / f"{stem}cells_hbt_off.spice"
-    path.write_text("\n".join(["* cells with the HBTs started off, written by measure.settled",
-                                *hbt_off(kit_hbt(header)), *cells, ""]))
+    path.write_text("\n".join(["* cells with the HBTs started off, written by measure.settled", *hbt_off(kit),
+                                *hbt_copy(kit, GROUP_OFF, off=True, grouped=True), *cells, ""]))
     return path
 
 
@@ -249,12 +324,13 @@ def deck_top(deck, header, netlist, circuit):
 
 
 def signoff_environment():
-    """The run folder, the corner's header and the cells, as signoff gives them to a command bench."""
+    """The run folder, the corner's header and the cells, as signoff gives them to a command bench, with the
+    cells' parallel npn13G2 units grouped."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise SettleError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
-    return folder, header, netlist
+    return folder, header, netlist_grouped(netlist, header, folder)
 
 
 def print_figures(text, name):

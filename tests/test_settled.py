@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from measure.settled import (FAILURE, OPERATING_POINT_LOST, SEEDED_RETRY, SettleError, final_option, final_values,
-                             hbt_off, kit_hbt, last_point, netlist_with_hbt_off, param_option, power_up_deck, seconds,
-                             seeded_deck, split_deck, with_params)
+                             grouped_hbts, hbt_copy, hbt_off, kit_hbt, last_point, netlist_grouped, netlist_with_hbt_off,
+                             param_option, power_up_deck, seconds, seeded_deck, split_deck, with_params)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -166,6 +166,50 @@ def test_cells_use_the_copy(tmp_path):
     text = netlist_with_hbt_off(cells, hbt_header(tmp_path), tmp_path).read_text().splitlines()
     assert "X1 a b 0 0 npn13g2_off nx=1 selft=0" in text and "xqr1 c c 0 0 npn13g2_off" in text
     assert "X2 a 0 rppd l=1u w=1u" in text
+
+
+def test_parallel_units_become_one_group():
+    lines = [".subckt bgcore q qe avss", "X1 qe qe avss avss npn13g2 nx=1 selft=0", "X2 va va avss avss npn13g2 nx=1 selft=0",
+             "X3 qe qe avss avss npn13g2 nx=1 selft=0", "R1 qe 0 1k", "X4 qe qe avss avss npn13g2 selft=0 nx=1",
+             "X5 va va avss avss npn13g2 nx=1 selft=0", ".ends bgcore"]
+    grouped, units, groups = grouped_hbts(lines)
+    assert grouped == [".subckt bgcore q qe avss", "X1 qe qe avss avss npn13g2_group nx=1 selft=0 m=3 count=3",
+                       "X2 va va avss avss npn13g2_group nx=1 selft=0 m=2 count=2", "R1 qe 0 1k", ".ends bgcore"]
+    assert (units, groups) == (5, 2)
+
+
+def test_units_apart_stay_apart():
+    lines = [".subckt a x", "X1 x x 0 0 npn13G2 nx=1", ".ends a", ".subckt b x", "X1 x x 0 0 npn13G2 nx=1", ".ends b",
+             "X2 y y 0 0 npn13G2 nx=1", "X3 y y 0 0 npn13G2 nx=2", "X4 z z 0 0 npn13G2 m=2", "X5 z z 0 0 npn13G2 m=2",
+             "X6 w w 0 0 npn13G2", "+ nx=1", "X7 w w 0 0 npn13G2", "+ nx=1", "X8 v v 0 0 npn13G2"]
+    assert grouped_hbts(lines) == (lines, 0, 0)
+
+
+def test_group_copy_draws_the_mean_area(tmp_path):
+    lines = hbt_copy(kit_hbt(hbt_header(tmp_path, "hbt_typ_mismatch")), "npn13g2_group", grouped=True)
+    assert lines[:2] == [".subckt npn13g2_group c b e bn", ".param count=1"]
+    assert ".param qarea='agauss(1, (0.1)/sqrt(count), (mm_ok != 1 ? 0 : 1))'" in lines
+    assert "Qnpn13G2 c b e s1 t npn13g2_group_vbic dtemp=dtemp m=1 area=qarea" in lines
+    assert "Rsub s1 bn R = '300+100*Nx'" in lines
+
+
+def test_group_copy_with_an_agauss_not_read_fails():
+    lines = [".subckt npn13G2 c b e bn", ".param qarea='agauss(1, (0.1), 1)'", "Qnpn13G2 c b e s1 t npn_vbic m=1",
+             ".ends npn13G2"]
+    with pytest.raises(SettleError):
+        hbt_copy(lines, "npn13g2_group", grouped=True)
+
+
+def test_grouped_cells_carry_the_copy(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("X1 a a 0 0 npn13G2 nx=1\nX2 a a 0 0 npn13G2 nx=1\nX3 b c 0 0 npn13G2 nx=1\n")
+    text = netlist_grouped(cells, hbt_header(tmp_path, "hbt_typ_mismatch"), tmp_path).read_text().splitlines()
+    assert text[0].startswith("* cells with 2 parallel npn13G2 units in 1 instances")
+    assert ".subckt npn13g2_group c b e bn" in text
+    assert text[-2:] == ["X1 a a 0 0 npn13g2_group nx=1 m=2 count=2", "X3 b c 0 0 npn13G2 nx=1"]
+    off = netlist_with_hbt_off(tmp_path / "cells_grouped.spice", hbt_header(tmp_path), tmp_path).read_text().splitlines()
+    assert "X1 a a 0 0 npn13g2_group_off nx=1 m=2 count=2" in off and "X3 b c 0 0 npn13g2_off nx=1" in off
+    assert ".subckt npn13g2_group_off c b e bn" in off and ".subckt npn13g2_off c b e bn" in off
 
 
 def test_cells_without_an_hbt_fail(tmp_path):

@@ -8,3 +8,8 @@
 .param vbic_re=0.73
 .include hbt_mod.lib
 .ENDL hbt_bcs
+
+.LIB hbt_typ_mismatch
+.param vbic_re=1.0
+.include hbt_mod_mismatch.lib
+.ENDL hbt_typ_mismatch
