@@ -65,10 +65,12 @@ rules: layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/bgcore.gds doc/bgcore_layout.png
 
-# extracted core and schematics at the crossings of the specified ranges, outside CI, rewrites doc/crossings.rst
+# extracted core and schematics at the crossings of the specified ranges, outside CI, rewrites doc/crossings.rst;
+# CROSSINGS_JOBS runs that many simulations at a time
+CROSSINGS_JOBS ?= 2
 .PHONY: crossings
 crossings: extract
-	$(PYTHON) crossings/run.py
+	$(PYTHON) crossings/run.py --jobs $(CROSSINGS_JOBS)
 
 # noise, line and load regulation and area on the extracted core, outside CI, rewrites doc/datasheet_figures.rst
 .PHONY: datasheet
