@@ -5,9 +5,9 @@ The locked corners pair slow transistors with slow passives at the low supply an
 
 Every bench except the trim bench holds the trim pins at code 0, the untrimmed design value, unless a row below sets another code. The trim bench runs at every crossing. It reads VREF on the 0.6 V range at 27 C and 3.3 V at every code from -32 to 31, which gives the least and greatest step between consecutive codes and VREF at both ends of the code against code 0. It then keeps the code whose reading is nearest 0.6 V and runs the drift deck at that code from -40 C to 85 C at the crossing's own supply. The startup bench also runs at trimcode -32 and 31 at each of its crossings. At either end of the code the trim moves VREF away from its design value on purpose, so an error from 0.6 V or 0.9 V read there (``startup.final_error_pct``) contains that shift.
 
-The figures below come from the extracted netlist of bgcore and from the schematics of startup, trim, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit 23c8b57, in 45.0 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup trim -j 2 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 1.
+The figures below come from the extracted netlist of bgcore and from the schematics of startup, trim, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit 7e9f487, in 13.4 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup trim -j 6 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
 
-Bounds were missed in 24 runs, listed with their figures under Open items: startup_final at ss_3v0_m40c trimcode=-32, ss_3v0_m40c trimcode=31, ff_3v0_85c trimcode=-32, ff_3v0_85c trimcode=31, ss_3v0_85c trimcode=31, ss_bcs_3v0_m40c trimcode=-32, ss_bcs_3v0_m40c trimcode=31, ff_wcs_3v6_85c trimcode=31, ff_3v0_m40c trimcode=-32, ff_3v0_m40c trimcode=31, ff_3v6_m40c trimcode=-32 and ff_3v6_m40c trimcode=31; powerup_absent at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c; powerup_absent_range at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c; powerup_late at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c; powerup_late_range at ss_3v0_m40c, ff_3v6_m40c and fs_3v6_m40c.
+Bounds were missed in 12 runs, listed with their figures under Open items: startup_final at ss_3v0_m40c trimcode=-32, ss_3v0_m40c trimcode=31, ff_3v0_85c trimcode=-32, ff_3v0_85c trimcode=31, ss_3v0_85c trimcode=31, ss_bcs_3v0_m40c trimcode=-32, ss_bcs_3v0_m40c trimcode=31, ff_wcs_3v6_85c trimcode=31, ff_3v0_m40c trimcode=-32, ff_3v0_m40c trimcode=31, ff_3v6_m40c trimcode=-32 and ff_3v6_m40c trimcode=31.
 
 Corners
 -------
@@ -230,7 +230,7 @@ Every row of the sign-off configuration on a figure of these benches is held at 
      - crossings only
    * - trim_step
      - ``trim.step_pct``
-     - at most 0.15 %
+     - 0 to 0.15 %
      - project row
      - as signed off
    * - trim_span
@@ -279,171 +279,171 @@ Start-up
      - Status
    * - ss_3v0_m40c
      - 0
-     - 18.74
-     - 0.4119
-     - 2.707e-05
-     - 18.34
-     - 18.74
+     - 18.73
+     - 0.4072
+     - 2.416e-05
+     - 18.33
+     - 18.73
      - met
    * - ss_3v0_m40c
      - -32
-     - 20.94
-     - 4.148
+     - 20.91
+     - 4.152
      - 2.384
-     - 20.64
-     - 20.94
+     - 20.71
+     - 20.91
      - missed: startup_final
    * - ss_3v0_m40c
      - 31
-     - 18.83
-     - 4.841
-     - 2.908e-05
-     - 18.43
-     - 18.83
+     - 18.88
+     - 4.836
+     - 2.593e-05
+     - 18.48
+     - 18.88
      - missed: startup_final
    * - ff_3v0_85c
      - 0
-     - 19.42
-     - 0.2774
-     - -2.813e-06
-     - 19.12
-     - 19.42
+     - 19.35
+     - 0.2799
+     - 4.789e-06
+     - 19.15
+     - 19.35
      - met
    * - ff_3v0_85c
      - -32
-     - 18.32
-     - 4.687
-     - 0.005253
-     - 18.02
-     - 18.32
+     - 18.35
+     - 4.69
+     - 0.005254
+     - 18.05
+     - 18.35
      - missed: startup_final
    * - ff_3v0_85c
      - 31
-     - 19.46
-     - 4.004
-     - 6.459e-06
-     - 19.16
-     - 19.46
+     - 19.41
+     - 4.002
+     - 5.177e-06
+     - 19.21
+     - 19.41
      - missed: startup_final
    * - ss_3v0_85c
      - 0
-     - 25.22
-     - 0.6443
-     - 0.0004664
-     - 24.72
-     - 25.22
+     - 25.23
+     - 0.6412
+     - 0.0004648
+     - 24.73
+     - 25.23
      - met
    * - ss_3v0_85c
      - -32
      - 22.73
-     - 3.8
-     - 0.2037
+     - 3.803
+     - 0.2038
      - 22.23
      - 22.73
      - met
    * - ss_3v0_85c
      - 31
-     - 25.29
-     - 4.963
-     - 0.0004823
-     - 24.89
-     - 25.29
+     - 25.27
+     - 4.959
+     - 0.0004804
+     - 24.87
+     - 25.27
      - missed: startup_final
    * - ss_bcs_3v0_m40c
      - 0
-     - 15.1
-     - 0.2199
-     - 7.003e-06
-     - 14.8
-     - 15.1
+     - 15.11
+     - 0.2237
+     - 4.584e-06
+     - 14.86
+     - 15.11
      - met
    * - ss_bcs_3v0_m40c
      - -32
-     - 15.21
-     - 4.747
-     - 1.326
-     - 15.21
-     - 15.21
-     - missed: startup_final
-   * - ss_bcs_3v0_m40c
-     - 31
-     - 15.2
-     - 4.179
-     - 3.972e-06
-     - 14.94
-     - 15.2
-     - missed: startup_final
-   * - ff_wcs_3v6_85c
-     - 0
-     - 21.4
-     - 0.6743
-     - 8.024e-05
-     - 21
-     - 21.4
-     - met
-   * - ff_wcs_3v6_85c
-     - -32
-     - 19.12
-     - 3.777
-     - 0.03022
-     - 18.62
-     - 19.12
-     - met
-   * - ff_wcs_3v6_85c
-     - 31
-     - 21.52
-     - 4.993
-     - 9.382e-05
-     - 21.02
-     - 21.52
-     - missed: startup_final
-   * - ff_3v0_m40c
-     - 0
-     - 14.05
-     - 0.216
-     - 4.887e-06
-     - 13.75
-     - 14.05
-     - met
-   * - ff_3v0_m40c
-     - -32
-     - 11.58
+     - 15.23
      - 4.75
-     - 0.8504
-     - 11.28
-     - 11.58
+     - 1.327
+     - 15.23
+     - 15.23
+     - missed: startup_final
+   * - ss_bcs_3v0_m40c
+     - 31
+     - 15.19
+     - 4.175
+     - 4.887e-06
+     - 14.89
+     - 15.19
+     - missed: startup_final
+   * - ff_wcs_3v6_85c
+     - 0
+     - 21.38
+     - 0.6712
+     - 7.784e-05
+     - 20.98
+     - 21.38
+     - met
+   * - ff_wcs_3v6_85c
+     - -32
+     - 19.14
+     - 3.78
+     - 0.03025
+     - 18.64
+     - 19.14
+     - met
+   * - ff_wcs_3v6_85c
+     - 31
+     - 21.48
+     - 4.99
+     - 8.101e-05
+     - 21.09
+     - 21.48
+     - missed: startup_final
+   * - ff_3v0_m40c
+     - 0
+     - 14
+     - 0.2198
+     - 3.548e-06
+     - 13.8
+     - 14
+     - met
+   * - ff_3v0_m40c
+     - -32
+     - 11.59
+     - 4.754
+     - 0.8506
+     - 11.29
+     - 11.59
      - missed: startup_final
    * - ff_3v0_m40c
      - 31
-     - 14.11
-     - 4.188
-     - 3.949e-06
-     - 13.8
-     - 14.11
+     - 14.09
+     - 4.184
+     - 3.724e-06
+     - 13.89
+     - 14.09
      - missed: startup_final
    * - ff_3v6_m40c
      - 0
-     - 12.52
-     - 0.2094
-     - -4.168e-07
-     - 12.32
-     - 12.52
+     - 12.53
+     - 0.2131
+     - -2.094e-06
+     - 12.33
+     - 12.53
      - met
    * - ff_3v6_m40c
      - -32
-     - 12.8
-     - 4.743
-     - 1.45
-     - 12.8
-     - 12.8
+     - 12.83
+     - 4.747
+     - 1.451
+     - 12.83
+     - 12.83
      - missed: startup_final
    * - ff_3v6_m40c
      - 31
-     - 12.62
-     - 4.193
-     - 4.212e-06
-     - 12.42
-     - 12.62
+     - 12.64
+     - 4.189
+     - 3.488e-06
+     - 12.35
+     - 12.64
      - missed: startup_final
 
 Drift
@@ -459,44 +459,44 @@ Drift
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 19.2
-     - 0.6025
-     - 0.6039
+     - 19.3
+     - 0.6024
+     - 0.6038
      - 4.824
      - met
    * - ff_3v0_85c
-     - 10.13
+     - 10.07
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ss_3v0_85c
-     - 19.2
-     - 0.6025
-     - 0.6039
+     - 19.3
+     - 0.6024
+     - 0.6038
      - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 10.12
+     - 10.06
      - 0.5987
      - 0.5983
      - 5.839
      - met
    * - ff_wcs_3v6_85c
-     - 19.69
+     - 19.79
      - 0.6026
      - 0.604
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 10.13
+     - 10.07
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ff_3v6_m40c
-     - 9.905
-     - 0.5988
+     - 9.843
+     - 0.5987
      - 0.5984
      - 5.84
      - met
@@ -513,7 +513,7 @@ Buffer loop
      - Status
    * - ss_3v0_m40c
      - 77
-     - 4.922
+     - 4.921
      - met
    * - ff_3v0_85c
      - 74.74
@@ -673,12 +673,12 @@ Power-up
      - 0.6 V, vdl late
      - Status
    * - ss_3v0_m40c
-     - failed
-     - failed
-     - failed
-     - failed
-     - failed
-     - run failed
+     - 0.4119
+     - 1
+     - 0
+     - 0.4119
+     - 1
+     - met
    * - ff_3v0_85c
      - -0.2765
      - 1
@@ -715,12 +715,12 @@ Power-up
      - 1
      - met
    * - ff_3v6_m40c
-     - failed
-     - failed
-     - failed
-     - failed
-     - failed
-     - run failed
+     - -0.2083
+     - 1
+     - 0
+     - -0.2083
+     - 1
+     - met
    * - sf_3v0_m40c
      - 0.02378
      - 1
@@ -732,7 +732,7 @@ Power-up
      - 0.07423
      - 1
      - 0
-     - 0.07425
+     - 0.07423
      - 1
      - met
    * - fs_3v0_m40c
@@ -764,17 +764,17 @@ Power-up
      - 1
      - met
    * - fs_3v6_m40c
-     - failed
-     - failed
-     - failed
-     - failed
-     - failed
-     - run failed
-   * - fs_3v6_85c
-     - 0.08573
+     - 0.03028
      - 1
      - 0
-     - 0.08573
+     - 0.03028
+     - 1
+     - met
+   * - fs_3v6_85c
+     - 0.08572
+     - 1
+     - 0
+     - 0.08572
      - 1
      - met
 
@@ -797,38 +797,38 @@ Trim
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 0.1336
+     - 0.1337
      - 0.146
      - -4.472
      - 4.332
      - -5
-     - 0.6399
-     - -0.06112
-     - -0.2927
+     - 0.6361
+     - -0.06488
+     - -0.2973
      - 4.332
      - 4.824
      - met
    * - ff_3v0_85c
      - 0.1331
-     - 0.1413
+     - 0.1414
      - -4.471
      - 4.339
      - 1
-     - -0.1536
-     - -0.01312
-     - -0.1397
+     - -0.1567
+     - -0.01622
+     - -0.1422
      - 4.339
      - 5.84
      - met
    * - ss_3v0_85c
-     - 0.1336
+     - 0.1337
      - 0.146
      - -4.472
      - 4.332
      - -5
-     - 0.6399
-     - -0.06112
-     - -0.2927
+     - 0.6361
+     - -0.06488
+     - -0.2973
      - 4.332
      - 4.824
      - met
@@ -838,9 +838,9 @@ Trim
      - -4.466
      - 4.336
      - 1
-     - -0.1585
-     - -0.0181
-     - -0.1437
+     - -0.1616
+     - -0.0212
+     - -0.1462
      - 4.336
      - 5.839
      - met
@@ -850,21 +850,21 @@ Trim
      - -4.477
      - 4.336
      - -5
-     - 0.648
-     - -0.055
-     - -0.2752
+     - 0.6441
+     - -0.05882
+     - -0.2797
      - 4.336
      - 4.826
      - met
    * - ff_3v0_m40c
      - 0.1331
-     - 0.1413
+     - 0.1414
      - -4.471
      - 4.339
      - 1
-     - -0.1536
-     - -0.01312
-     - -0.1397
+     - -0.1567
+     - -0.01622
+     - -0.1422
      - 4.339
      - 5.84
      - met
@@ -874,9 +874,9 @@ Trim
      - -4.471
      - 4.339
      - 1
-     - -0.1536
-     - -0.01312
-     - -0.1277
+     - -0.1567
+     - -0.01622
+     - -0.1302
      - 4.339
      - 5.84
      - met
@@ -886,9 +886,9 @@ Trim
      - -4.472
      - 4.338
      - -1
-     - 0.1485
-     - 0.01549
-     - -0.109
+     - 0.1451
+     - 0.01205
+     - -0.1132
      - 4.338
      - 5.276
      - met
@@ -898,33 +898,33 @@ Trim
      - -4.472
      - 4.338
      - -1
-     - 0.1485
-     - 0.01549
-     - -0.109
+     - 0.1451
+     - 0.01205
+     - -0.1132
      - 4.338
      - 5.276
      - met
    * - fs_3v0_m40c
      - 0.1337
-     - 0.142
+     - 0.1421
      - -4.471
      - 4.336
      - -1
-     - 0.1456
-     - 0.01165
-     - -0.1123
+     - 0.1421
+     - 0.008202
+     - -0.1165
      - 4.336
      - 5.275
      - met
    * - fs_3v0_85c
      - 0.1337
-     - 0.142
+     - 0.1421
      - -4.471
      - 4.336
      - -1
-     - 0.1456
-     - 0.01165
-     - -0.1123
+     - 0.1421
+     - 0.008202
+     - -0.1165
      - 4.336
      - 5.275
      - met
@@ -934,9 +934,9 @@ Trim
      - -4.472
      - 4.338
      - -1
-     - 0.1485
-     - 0.01549
-     - -0.09983
+     - 0.1451
+     - 0.01205
+     - -0.104
      - 4.338
      - 5.276
      - met
@@ -946,33 +946,33 @@ Trim
      - -4.472
      - 4.338
      - -1
-     - 0.1485
-     - 0.01549
-     - -0.09983
+     - 0.1451
+     - 0.01205
+     - -0.104
      - 4.338
      - 5.276
      - met
    * - fs_3v6_m40c
      - 0.1337
-     - 0.142
+     - 0.1421
      - -4.471
      - 4.336
      - -1
-     - 0.1456
-     - 0.01165
-     - -0.1042
+     - 0.1421
+     - 0.008202
+     - -0.1085
      - 4.336
      - 5.276
      - met
    * - fs_3v6_85c
      - 0.1337
-     - 0.142
+     - 0.1421
      - -4.471
      - 4.336
      - -1
-     - 0.1456
-     - 0.01165
-     - -0.1042
+     - 0.1421
+     - 0.008202
+     - -0.1085
      - 4.336
      - 5.276
      - met
@@ -982,27 +982,15 @@ Open items
 
 These rows are missed at a crossing:
 
-- startup_final (startup.final_error_pct) is 4.148 at ss_3v0_m40c trimcode=-32, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.841 at ss_3v0_m40c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.687 at ff_3v0_85c trimcode=-32, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.004 at ff_3v0_85c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.963 at ss_3v0_85c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.747 at ss_bcs_3v0_m40c trimcode=-32, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.179 at ss_bcs_3v0_m40c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.993 at ff_wcs_3v6_85c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.75 at ff_3v0_m40c trimcode=-32, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.188 at ff_3v0_m40c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.743 at ff_3v6_m40c trimcode=-32, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.193 at ff_3v6_m40c trimcode=31, against at most 4 %.
-- powerup_absent (powerup.absent_error_pct) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_absent (powerup.absent_error_pct) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_absent (powerup.absent_error_pct) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_absent_range (powerup.absent_range06) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_absent_range (powerup.absent_range06) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_absent_range (powerup.absent_range06) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_late (powerup.late_error_pct) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_late (powerup.late_error_pct) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_late (powerup.late_error_pct) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_late_range (powerup.late_range06) has no figure at ss_3v0_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000344312, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_late_range (powerup.late_range06) has no figure at ff_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000259305, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
-- powerup_late_range (powerup.late_range06) has no figure at fs_3v6_m40c (ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00028271, timestep = 1.25e-18: trouble with xdut.xchain.xbgcore.x189:npn13g2_nx_vbic-instance q.xdut.xchain.xbgcore.x189.qnpn13g2, tran simulation(s) aborted and 1 more).
+- startup_final (startup.final_error_pct) is 4.152 at ss_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.836 at ss_3v0_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.69 at ff_3v0_85c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.002 at ff_3v0_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.959 at ss_3v0_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.75 at ss_bcs_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.175 at ss_bcs_3v0_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.99 at ff_wcs_3v6_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.754 at ff_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.184 at ff_3v0_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.747 at ff_3v6_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.189 at ff_3v6_m40c trimcode=31, against at most 4 %.

@@ -58,7 +58,7 @@ Nets that leave a group run in a channel beside it to a vertical Metal3 spine be
 
 ![bgcore layout](doc/bgcore_layout.png)
 
-`make layout` writes `build/gds/bgcore.gds`, and `make extract` writes the netlist that every bench simulates for the core. That netlist is Magic's extraction from `signoff extract`, with two changes made by `layout/extracted.py`. Every npn13G2 gets back the schematic's `selft=0`, because the extraction carries no instance parameter that the layout does not draw (self-heating at 70 nA a unit is under 1 mK). The 76 shorted dummy HBTs are left out, as LVS leaves them out, because their internal nodes at zero bias stopped ngspice's operating point at tt. Both configurations name this netlist as the core's `extracted` netlist, and signoff holds it to the schematic.
+`make layout` writes `build/gds/bgcore.gds`, and `make extract` writes the netlist that every bench simulates for the core. That netlist is Magic's extraction from `signoff extract`, with two changes made by `layout/extracted.py`. Every npn13G2 gets back the schematic's `selft=0`, because the extraction carries no instance parameter that the layout does not draw (self-heating at 70 nA a unit is under 1 mK). The 76 shorted dummy HBTs are left out, as LVS leaves them out, because their internal nodes at zero bias stopped ngspice's operating point at tt. Both configurations name this netlist as the core's `extracted` netlist, and signoff holds it to the schematic. The command benches (`measure/settled.py`) simulate the units of each array, and the start-up's replicas, as one instance of a run-time copy of the corner's npn13G2 with `m` set to their number, which is the same circuit but for ngspice's gmin on each junction (about 20 uV on VREF), and in a mismatch sample draws the group's area with the spread of the mean of its units' areas (design notes, "Parallel HBT units in every time point"); `range_step` and the crossings' power-up bench, whose decks signoff runs itself, simulate the units apart.
 
 Two of the kit's rules are also measured by the project's own script, `layout/rules.py`, which `make rules` runs on `build/gds/bgcore.gds`. It prints one count a rule and exits non-zero on any violation, on a missing file or cell, on unreadable GDS, and when Activ, pSD or Metal1 has no shapes in the cell.
 
