@@ -100,7 +100,7 @@ Maximum step of the ramp benches
 Parallel HBT units in every time point
    CI took 193 to 198 CPU-minutes once the trim was in, against 150. Each of the 36 Q1 and 288 Q2 units of the extracted core, and each of the start-up's 14 replicas, was a VBIC instance of its own with its internal nodes, and those instances took most of each time point. The command benches (``measure/settled.py``, which ``measure/ramp.py``, ``measure/trim.py`` and ``measure/model.py`` share) now simulate the instances of npn13G2 that share a subcircuit, their four nets and their parameters as one instance of a run-time copy of the corner's npn13G2 with ``m`` set to their number. Every current, charge and conductance of the unit scales with ``m`` and its resistances with 1/``m``, so the group is the same circuit. ngspice's gmin, 1 pS across each junction of each instance, does not scale: 288 diode-connected units at 9 nA each sat 4.9 uV lower in VBE than one instance of 288 at the default gmin, and within 1 nV of it at a gmin of 1e-16, and at tt_3v3_27c the whole chain's VREF moved by about -20 uV (0.14693% to 0.14348% error on the function bench). In a mismatch sample the kit draws each unit's area with ``agauss(1, 0.1, ...)``, and the group's area is the mean of its units', whose spread is 0.1 over the root of the count, so the copy draws one area with that spread. Over 200 seeds a group of 288 and 288 units apart gave VBE spreads of 0.156 and 0.157 mV and means 12 uV apart. The distribution is the same and the draws are not, so every sample's figures changed, as with other seeds. The deck benches (``range_step``) still simulate the units apart, because signoff writes their netlist.
 
-   The grouping took the nominal trim sweep at ff_3v6_85c from about 4 minutes to 61 s and a sample's search and drift from 39 s to about 20 s, and the function bench at tt from 46 s to 31 s, the supply-rejection bench from 124 s to 58 s, the supply-glitch bench from 337 s to 201 s and the model bench from 128 s to 60 s (single runs on this machine, with other runs beside them). The Q2 array still stops some transients on a time step, at the same instant as before (the nominal trim sweep at tt at 334.09 us).
+   In the clean-clone CI run of commit 2d2d67e, CI took 16.0 minutes and 101 CPU-minutes, and the trim bench's 93 runs 35.3 minutes, 19 of them repeated after a stop on a time step. The grouping took the nominal trim sweep at ff_3v6_85c from about 4 minutes to 61 s and a sample's search and drift from 39 s to about 20 s, and the function bench at tt from 46 s to 31 s, the supply-rejection bench from 124 s to 58 s, the supply-glitch bench from 337 s to 201 s and the model bench from 128 s to 60 s (single runs on this machine, with other runs beside them). The Q2 array still stops some transients on a time step, at the same instant as before (the nominal trim sweep at tt at 334.09 us).
 
    On the grouped arrays, a DC temperature sweep did not take its first step after an operating point at -30 C or colder: 1000 Newton iterations ran out and dynamic gmin stepping followed, 20 to 25 s a sweep. Steps that start at -25 C or warmer converged at once, as did the step into the cold when a sweep came down from 85 C, and an operating point at any temperature from the power-up's seed took under a second. The drift bench and the model bench's chains therefore take the points below -15 C as operating points of their own from the seed and sweep from -15 C upward. A sample's drift deck then took 1.7 s against 25.6 s for the sweep from -40 C, and read the same box to 1e-4 ppm/C.
 
