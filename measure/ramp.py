@@ -37,10 +37,6 @@ def stepped(control, step=None):
     return lines
 
 
-def output_step(control):
-    return next(TRAN.match(line)[2] for line in control if TRAN.match(line))
-
-
 def retry_steps(control):
     """The maximum steps of the repeats after a stop on a time step: half the deck's own, where that is above the
     output step, and then the output step."""

@@ -1,6 +1,6 @@
 import pytest
 
-from measure.ramp import output_step, retry_steps, stepped
+from measure.ramp import retry_steps, stepped
 from measure.settled import SettleError
 
 CONTROL = [".control", "save v(vref)", "tran 20n 45u 0 100n", "meas tran vref avg v(vref) from=40u to=45u", ".endc"]
@@ -11,7 +11,7 @@ def test_deck_runs_first_at_its_own_maximum_step():
 
 
 def test_retry_runs_at_the_output_step():
-    assert stepped(CONTROL, output_step(CONTROL))[2] == "tran 20n 45u 0 20n"
+    assert stepped(CONTROL, retry_steps(CONTROL)[-1])[2] == "tran 20n 45u 0 20n"
 
 
 def test_repeats_run_at_half_the_maximum_step_then_at_the_output_step():
