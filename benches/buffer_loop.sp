@@ -3,10 +3,10 @@ sauref buffer loop, double injection at the join of out and fb, one chain on eac
 
 vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-xlow avdd 0 vdl 0 0 0 0 0 0 0 vg vg outlow fblow sauref_chain
+xlow avdd 0 vdl 0 0 0 0 0 0 0 0 vg vg outlow fblow sauref_chain
 rloadlow outlow 0 100k
 cloadlow outlow 0 5p
-xhigh avdd 0 vdl vdl 0 0 0 0 0 0 vghigh vghigh outhigh fbhigh sauref_chain
+xhigh avdd 0 vdl vdl 0 0 0 0 0 0 0 vghigh vghigh outhigh fbhigh sauref_chain
 rloadhigh outhigh 0 100k
 cloadhigh outhigh 0 5p
 

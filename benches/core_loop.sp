@@ -4,7 +4,7 @@ sauref core loop, double injection at the join of vamp and vg
 vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
 vrange range 0 0
-xdut avdd 0 vdl range 0 0 0 0 0 0 vamp vg vref vref sauref_chain
+xdut avdd 0 vdl range 0 0 0 0 0 0 0 vamp vg vref vref sauref_chain
 rload vref 0 100k
 cload vref 0 5p
 

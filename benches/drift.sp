@@ -8,7 +8,7 @@ vrange range 0 0
 * trim code, 0 unless the trim search sets it
 .param trimcode = 0
 .include trim_pins.spice
-xdut avdd 0 vdl range trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
+xdut avdd 0 vdl range 0 trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
 rload vref 0 100k
 
 * core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own

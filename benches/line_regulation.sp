@@ -4,9 +4,9 @@ sauref line regulation, vref over avdd from 3.0 V to 3.6 V, one chain on each ra
 * powered up at 3.0 V at every corner, so that one sweep upward covers the whole range by continuation
 vsup avdd 0 dc 3.0 pwl(0 0 1u 3.0)
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-xlow avdd 0 vdl 0 0 0 0 0 0 0 vreflow sauref
+xlow avdd 0 vdl 0 0 0 0 0 0 0 0 vreflow sauref
 rloadlow vreflow 0 100k
-xhigh avdd 0 vdl vdl 0 0 0 0 0 0 vrefhigh sauref
+xhigh avdd 0 vdl vdl 0 0 0 0 0 0 0 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 
 * core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own

@@ -3,10 +3,10 @@ sauref load regulation, load current stepped 10% about its 100 kOhm value, one c
 
 vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-xlow avdd 0 vdl 0 0 0 0 0 0 0 vreflow sauref
+xlow avdd 0 vdl 0 0 0 0 0 0 0 0 vreflow sauref
 rloadlow vreflow 0 100k
 iloadlow vreflow 0 dc 0 ac 1
-xhigh avdd 0 vdl vdl 0 0 0 0 0 0 vrefhigh sauref
+xhigh avdd 0 vdl vdl 0 0 0 0 0 0 0 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 iloadhigh vrefhigh 0 dc 0 ac 1
 

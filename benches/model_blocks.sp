@@ -13,7 +13,7 @@ vsweep sweep 0 dc 0
 
 * 0.6 V range, the string fed from an ideal iref, the buffer loaded as in the chain
 ireflow 0 toplow dc {iref} ac 1
-xrangelow avdd 0 vdl 0 toplow vtaplow rangenet
+xrangelow avdd 0 vdl 0 0 toplow vtaplow rangenet
 ibiaslow 0 biaslow dc {ibias}
 xbufferlow avdd 0 vtaplow vreflow vreflow biaslow buffer
 rloadlow vreflow 0 100k
@@ -22,7 +22,7 @@ ioutlow 0 vreflow dc 0 ac 0
 
 * 0.9 V range
 irefhigh 0 tophigh dc {iref} ac 1
-xrangehigh avdd 0 vdl vdl tophigh vtaphigh rangenet
+xrangehigh avdd 0 vdl vdl 0 tophigh vtaphigh rangenet
 ibiashigh 0 biashigh dc {ibias}
 xbufferhigh avdd 0 vtaphigh vrefhigh vrefhigh biashigh buffer
 rloadhigh vrefhigh 0 100k
@@ -31,7 +31,7 @@ iouthigh 0 vrefhigh dc 0 ac 0
 
 * range pin and a trim pin's level shifter swept across their thresholds
 irefsweep 0 topsweep dc {iref}
-xrangesweep avdd 0 vdl sweep topsweep vtapsweep rangenet
+xrangesweep avdd 0 vdl sweep 0 topsweep vtapsweep rangenet
 xshift avdd 0 vdl sweep shifton shiftoff trimshift
 
 .else

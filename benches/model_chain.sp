@@ -18,7 +18,7 @@ xcore avdd 0 vg vg va vb iref ibias holdb bgcore
 xstart avdd 0 vg va vb holdb startup
 viref iref top 0
 xtrim avdd 0 vdl vg top trim0 trim1 trim2 trim3 trim4 trim5 trim
-xrange avdd 0 vdl range top vtap rangenet
+xrange avdd 0 vdl range 0 top vtap rangenet
 vibias ibias ibias_in 0
 xbuffer avdd 0 vtap vref vref ibias_in buffer
 rload vref 0 100k

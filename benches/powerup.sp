@@ -9,7 +9,7 @@ rdl dlsrc vdl 10
 vrange rangesrc 0 0
 rrange rangesrc range 1k
 
-xdut avdd 0 vdl range 0 0 0 0 0 0 vref sauref
+xdut avdd 0 vdl range 0 0 0 0 0 0 0 vref sauref
 rload vref 0 100k
 cload vref 0 5p
 

@@ -6,10 +6,10 @@ vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
 * trim code of both chains, 0 unless a row sets it
 .param trimcode = 0
 .include trim_pins.spice
-xlow avdd 0 vdl 0 trim0 trim1 trim2 trim3 trim4 trim5 vreflow sauref
+xlow avdd 0 vdl 0 0 trim0 trim1 trim2 trim3 trim4 trim5 vreflow sauref
 rloadlow vreflow 0 100k
 cloadlow vreflow 0 5p
-xhigh avdd 0 vdl vdl trim0 trim1 trim2 trim3 trim4 trim5 vrefhigh sauref
+xhigh avdd 0 vdl vdl 0 trim0 trim1 trim2 trim3 trim4 trim5 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 

@@ -3,10 +3,10 @@ sauref supply rejection against frequency at vref, one chain on each range
 
 vsup avdd 0 dc {vdd} ac 1 pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-xlow avdd 0 vdl 0 0 0 0 0 0 0 vreflow sauref
+xlow avdd 0 vdl 0 0 0 0 0 0 0 0 vreflow sauref
 rloadlow vreflow 0 100k
 cloadlow vreflow 0 5p
-xhigh avdd 0 vdl vdl 0 0 0 0 0 0 vrefhigh sauref
+xhigh avdd 0 vdl vdl 0 0 0 0 0 0 0 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 

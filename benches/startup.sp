@@ -10,10 +10,10 @@ rdl dlsrc vdl 10
 * trim code of both chains, 0 unless a row sets it
 .param trimcode = 0
 .include trim_pins.spice
-xlow avddlow 0 vdl 0 trim0 trim1 trim2 trim3 trim4 trim5 vreflow sauref
+xlow avddlow 0 vdl 0 0 trim0 trim1 trim2 trim3 trim4 trim5 vreflow sauref
 rloadlow vreflow 0 100k
 cloadlow vreflow 0 5p
-xhigh avddhigh 0 vdl vdl trim0 trim1 trim2 trim3 trim4 trim5 vrefhigh sauref
+xhigh avddhigh 0 vdl vdl 0 trim0 trim1 trim2 trim3 trim4 trim5 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 

@@ -12,10 +12,10 @@ rsuplow sup avddlow 10
 rsuphigh sup avddhigh 10
 vdlsrc vdl 0 {vdl}
 
-xlow avddlow 0 vdl 0 0 0 0 0 0 0 vreflow sauref
+xlow avddlow 0 vdl 0 0 0 0 0 0 0 0 vreflow sauref
 rloadlow vreflow 0 100k
 cloadlow vreflow 0 5p
-xhigh avddhigh 0 vdl vdl 0 0 0 0 0 0 vrefhigh sauref
+xhigh avddhigh 0 vdl vdl 0 0 0 0 0 0 0 vrefhigh sauref
 rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 

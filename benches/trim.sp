@@ -33,7 +33,7 @@ ct3 trim3 0 1p
 ct4 trim4 0 1p
 ct5 trim5 0 1p
 
-xdut avdd 0 vdl 0 trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
+xdut avdd 0 vdl 0 0 trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
 rload vref 0 100k
 cload vref 0 5p
 .csparam logic = {vdl}

@@ -1,6 +1,31 @@
-.subckt rangenet avdd avss vdl range iref vtap
+.subckt rangeshift avdd avss vdl in on off
 
-* divider string of project unit resistors, 0.6 V tap at s10 (10 of 15 units)
+* input inverter on vdl, minimum lv sizes for two gates
+xmninv inb in avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpinv inb in vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* level shifting latch
+* pull-downs carry about 8x the flip current with vdl at 1.08 V on slow nmos, long-l pmos keep the pull-ups weak
+xmnoff off in avss avss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmnon on inb avss avss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmpoff off on avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpon on off avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* power-up bias toward off
+* with vdl absent both pull-downs are off and the capacitors couple off up and on down. the latch resolves before avdd reaches about 0.1 V, where the coupling current still outweighs the device currents, so they set the state on 1 ms and 10 ms ramps too. without them the range latch came up on 0.9 V at sf and -40 C.
+* xmnhold conducts whenever off is high. in the off state on is already low, so it draws no static current, but on every flip it opposes xmpon until xmnoff has pulled off below its threshold.
+xmnhold on off avss avss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcupoff avdd off cap_cmim w=6u l=6u
+xcupon avss on cap_cmim w=6u l=6u
+
+* wire load estimates, metal1 at 0.09 fF/um over the routed length
+cwin in avss 4.5f
+cwinb inb avss 1f
+.ends rangeshift
+
+.subckt rangenet avdd avss vdl range range12 iref vtap
+
+* divider string of project unit resistors, 0.6 V tap at s10 and 0.9 V tap at s15 (10 and 15 of 20 units)
 xr1 s1 avss avss rppd w=2u l=92u
 xr2 s2 s1 avss rppd w=2u l=92u
 xr3 s3 s2 avss rppd w=2u l=92u
@@ -15,43 +40,40 @@ xr11 s11 s10 avss rppd w=2u l=92u
 xr12 s12 s11 avss rppd w=2u l=92u
 xr13 s13 s12 avss rppd w=2u l=92u
 xr14 s14 s13 avss rppd w=2u l=92u
-xr15 iref s14 avss rppd w=2u l=92u
+xr15 s15 s14 avss rppd w=2u l=92u
+xr16 s16 s15 avss rppd w=2u l=92u
+xr17 s17 s16 avss rppd w=2u l=92u
+xr18 s18 s17 avss rppd w=2u l=92u
+xr19 s19 s18 avss rppd w=2u l=92u
+xr20 iref s19 avss rppd w=2u l=92u
 
-* input inverter on vdl, minimum lv sizes for two gates
-xmninv rangeb range avss avss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpinv rangeb range vdl vdl sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* one latch for each range pin, both powering up low
+xshift avdd avss vdl range selhi sello rangeshift
+xshift12 avdd avss vdl range12 seltop selbase rangeshift
 
-* level shifting latch
-* pull-downs carry about 8x the flip current with vdl at 1.08 V on slow nmos, long-l pmos keep the pull-ups weak
-xmnlo sello range avss avss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmnhi selhi rangeb avss avss sg13_hv_nmos w=8u l=0.45u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmplo sello selhi avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmphi selhi sello avdd avdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* power-up bias toward the 0.6 V tap
-* with vdl absent both pull-downs are off and the capacitors couple sello up and selhi down. the latch resolves before avdd reaches about 0.1 V, where the coupling current still outweighs the device currents, so they set the state on 1 ms and 10 ms ramps too. without them it came up on 0.9 V at sf and -40 C.
-* xmnhold conducts whenever sello is high. in the 0.6 V state selhi is already low, so it draws no static current, but on every flip to 0.9 V it opposes xmphi until xmnlo has pulled sello below its threshold.
-xmnhold selhi sello avss avss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcuplo avdd sello cap_cmim w=6u l=6u
-xcuphi avss selhi cap_cmim w=6u l=6u
-
-* tap selection, on resistance small against the tap resistance
-xmnglo s10 sello vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpglo s10 selhi vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnghi iref selhi vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpghi iref sello vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tap selection in two steps, range between the 0.6 V and 0.9 V taps, then range12 between that and the top
+* on resistance small against the tap resistance
+xmnglo s10 sello vsel avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpglo s10 selhi vsel avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnghi s15 selhi vsel avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpghi s15 sello vsel avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmngbase vsel selbase vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpgbase vsel seltop vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmngtop iref seltop vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpgtop iref selbase vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * supply filter, 3.2 pF gives about 0.7 us on the 0.9 V tap at ss and -40 C
 xcfilt avss vtap cap_cmim w=46u l=46u
 
 * wire load estimates, metal1 at 0.09 fF/um over the routed length
-* vtap runs 100 um to the buffer, sello and selhi reach the latch and all four gate devices, string joints are 10 um jumpers
+* vtap runs 100 um to the buffer, the select lines reach their latch and four gate devices, string joints are 10 um jumpers
 cwvtap vtap avss 9f
+cwvsel vsel avss 2f
 cwiref iref avss 5f
-cwrange range avss 4.5f
-cwrangeb rangeb avss 1f
 cwsello sello avss 4f
 cwselhi selhi avss 4f
+cwselbase selbase avss 4f
+cwseltop seltop avss 4f
 cws1 s1 avss 1f
 cws2 s2 avss 1f
 cws3 s3 avss 1f
@@ -66,5 +88,10 @@ cws11 s11 avss 1f
 cws12 s12 avss 1f
 cws13 s13 avss 1f
 cws14 s14 avss 1f
+cws15 s15 avss 1f
+cws16 s16 avss 1f
+cws17 s17 avss 1f
+cws18 s18 avss 1f
+cws19 s19 avss 1f
 
 .ends rangenet
