@@ -1,14 +1,19 @@
-sauref drift, box method over -40 C to 85 C on the 0.6 V range
+sauref drift, box method over -40 C to 85 C, on the 0.6 V range unless a range pin is set
 .include ../circuits/sauref.spice
 
 vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
-vrange range 0 0
+
+* range pins, 0.6 V unless the datasheet's curves set level09 or level12
+.param level09 = 0
+.param level12 = 0
+erange range 0 vdl 0 {level09}
+erange12 range12 0 vdl 0 {level12}
 
 * trim code, 0 unless the trim search sets it
 .param trimcode = 0
 .include trim_pins.spice
-xdut avdd 0 vdl range 0 trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
+xdut avdd 0 vdl range range12 trim0 trim1 trim2 trim3 trim4 trim5 vref sauref
 rload vref 0 100k
 
 * core branch current from the buffer's bias diode, a 5.5/16 mirror leg, because the drawn core's own

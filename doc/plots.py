@@ -32,6 +32,8 @@ DRIFT_LIMIT = 60
 BAND_LIMIT = 40
 TRIM_TARGET = 0.6
 TRIM_CODES = range(-32, 32)
+RANGES = ("0.6 V", "0.9 V", "1.2 V")
+RANGE_PINS = ((RANGES[0], 0.6, ()), (RANGES[1], 0.9, ("level09=1",)), (RANGES[2], 1.2, ("level12=1",)))
 OUTPUT = ROOT / "doc"
 
 
@@ -39,9 +41,10 @@ class PlotError(RuntimeError):
     pass
 
 
-def simulate(bench, corner, config=SIGNOFF):
-    out = ROOT / "build" / "plots" / f"{bench}_{corner}"
+def simulate(bench, corner, config=SIGNOFF, at=()):
+    out = ROOT / "build" / "plots" / "_".join([bench, corner, *(setting.replace("=", "") for setting in at)])
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "--out", str(out)]
+    command += [word for setting in at for word in ("--at", setting)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         raise PlotError(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
@@ -82,23 +85,24 @@ def plot(name, xlabel, ylabel, curves, source, scale=("linear", "linear"), limit
 
 def vref_temperature(args):
     curves = []
-    for corner in CORNERS:
-        data = columns(simulate("drift", corner) / "drift_curve.txt")
-        curves.append((data[:, 0], data[:, 1] * 1e3, corner))
-    plot("vref_temperature.png", "temperature (C)", "VREF, 0.6 V range (mV)", curves,
-         ran("drift", " ".join(CORNERS)))
+    for colour, corner in enumerate(CORNERS):
+        for (name, nominal, at), style in zip(RANGE_PINS, (":", "--", "-")):
+            data = columns(simulate("drift", corner, at=at) / "drift_curve.txt")
+            curves.append((data[:, 0], 100 * (data[:, 1] / nominal - 1), f"{corner}, {name}", f"C{colour}{style}"))
+    plot("vref_temperature.png", "temperature (C)", "VREF error from nominal (%)", curves,
+         ran("drift", " ".join(CORNERS)) + ", each range (--at level09=1, --at level12=1)")
 
 
 def startup(args):
     data = columns(simulate("startup", TYPICAL) / "startup_wave.txt")
     plot("startup.png", "time from the start of the supply ramp (us)", "VREF (V)",
-         [(data[:, 0] * 1e6, data[:, 1], "0.6 V range"), (data[:, 0] * 1e6, data[:, 2], "0.9 V range")],
+         [(data[:, 0] * 1e6, data[:, k], f"{label} range") for k, label in enumerate(RANGES, 1)],
          ran("startup", TYPICAL))
 
 
 def range_step(args):
     data = columns(simulate("range_step", TYPICAL) / "range_step_wave.txt")
-    plot("range_step.png", "time (us), range pin up at 30 us and down at 45 us", "VREF (V)",
+    plot("range_step.png", "time (us), 0.9, 1.2, 0.6, 1.2, 0.9 and 0.6 V from 30 us, 15 us apart", "VREF (V)",
          [(data[:, 0] * 1e6, data[:, 1], TYPICAL)], ran("range_step", TYPICAL))
 
 
@@ -110,7 +114,7 @@ def supply_glitch(args):
     if not quiet.any() or time[-1] < 21.9e-6:
         raise PlotError("the supply glitch wave does not cover 1 us to 22 us")
     curves = [(time[shown] * 1e6, 1e3 * (data[shown, k] - data[quiet, k].mean()), label)
-              for k, label in ((1, "0.6 V range"), (2, "0.9 V range"))]
+              for k, label in enumerate((f"{name} range" for name in RANGES), 1)]
     plot("supply_glitch.png", "time (us), 100 mV square wave at 20 MHz from 2 us to 22 us",
          "VREF change (mV)", curves, ran("supply_glitch", TYPICAL))
 
@@ -150,8 +154,9 @@ def psrr(args):
             data = read_band(path)
         except CurveDataError as error:
             raise PlotError(str(error)) from None
-        curves += [(data[:, 0], data[:, 1], f"{corner}, 0.6 V", f"C{colour}--"),
-                   (data[:, 0], data[:, 2], f"{corner}, 0.9 V", f"C{colour}-")]
+        curves += [(data[:, 0], data[:, 1], f"{corner}, 0.6 V", f"C{colour}:"),
+                   (data[:, 0], data[:, 2], f"{corner}, 0.9 V", f"C{colour}--"),
+                   (data[:, 0], data[:, 3], f"{corner}, 1.2 V", f"C{colour}-")]
         sources.append(shown(path))
     plot("psrr.png", "frequency (Hz)", "supply rejection (dB)", curves,
          f"{', '.join(sources)}, psrr bench of a sign-off run, extracted core", scale=("log", "linear"),

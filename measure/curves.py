@@ -75,8 +75,8 @@ def read_columns(path, count, what):
 
 
 def read_band(path):
-    """Frequency and supply rejection in dB on the 0.6 V and the 0.9 V range, as the psrr bench writes them."""
-    data = read_columns(path, 3, "the psrr bench of a sign-off run writes it")
+    """Frequency and supply rejection in dB on the 0.6 V, 0.9 V and 1.2 V ranges, as the psrr bench writes them."""
+    data = read_columns(path, 4, "the psrr bench of a sign-off run writes it")
     if np.any(data[:, 0] <= 0):
         raise CurveDataError(f"{path}: a frequency is zero or negative")
     return data

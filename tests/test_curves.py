@@ -50,9 +50,9 @@ def test_repeated_sample_fails(tmp_path):
 
 def test_band_columns():
     data = read_band(CASES / "psrr_band.txt")
-    assert data.shape == (5, 3)
-    assert data[0].tolist() == [1.0, 78.0, 74.8]
-    assert data[3, 2] == pytest.approx(43.1)
+    assert data.shape == (5, 4)
+    assert data[0].tolist() == [1.0, 78.0, 74.8, 72.4]
+    assert data[3, 3] == pytest.approx(42.7)
 
 
 def test_missing_band_fails(tmp_path):
@@ -61,12 +61,12 @@ def test_missing_band_fails(tmp_path):
 
 
 def test_short_band_row_fails():
-    with pytest.raises(CurveDataError, match="3 columns"):
+    with pytest.raises(CurveDataError, match="4 columns"):
         read_band(CASES / "psrr_band_short_row.txt")
 
 
 def test_falling_frequency_fails(tmp_path):
     path = tmp_path / "psrr_band.txt"
-    path.write_text("10 70 70\n1 71 71\n")
+    path.write_text("10 70 70 70\n1 71 71 71\n")
     with pytest.raises(CurveDataError, match="rise"):
         read_band(path)
