@@ -1,7 +1,7 @@
 Sauref datasheet
 ================
 
-Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at ``vref``, chosen by a range pin in the 1.2 V logic domain, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. A six-bit production trim brings VREF to 0.6 V at 27 C.
+Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at ``vref``, chosen by a range pin in the 1.2 V logic domain, or 1.2 V when a second pin, ``range12``, is high, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. A six-bit production trim brings VREF to 0.6 V at 27 C.
 
 Design
 ------
@@ -12,7 +12,7 @@ A Banba current-mode core forces its two branch nodes to the same voltage with a
 
    I = \frac{V_{BE}}{R_1} + \frac{V_T \ln 8}{R_0}
 
-where Q1 is one site of 36 npn13G2 and Q2 eight such sites, R0 is 2 rppd units and R1 is 16.5 units. A cascoded PMOS leg copies 0.9475 of that current into a string of 15 units of the same rppd, and the tap at 10 or 15 units gives
+where Q1 is one site of 36 npn13G2 and Q2 eight such sites, R0 is 2 rppd units and R1 is 16.5 units. A cascoded PMOS leg copies 0.9475 of that current into a string of 20 units of the same rppd, and the tap at 10, 15 or 20 units gives
 
 .. math::
 
@@ -34,7 +34,7 @@ so the resistor's own temperature coefficient cancels and VREF is a unit count t
    * - trim
      - PMOS current-division ladder of 64 LSB on a filtered copy of vg, legs of 16 to 1 LSB steered into iref or avss, the 32 LSB leg mirrored out of iref for the sign, and a level shifter on every pin that powers up low
    * - rangenet
-     - 15 rppd units with taps at 10 and 15 units, transmission gates, a level shifter from vdl to avdd that powers up on the 0.6 V tap, and the tap filter
+     - 20 rppd units with taps at 10, 15 and 20 units, two stages of transmission gates, a level shifter from vdl to avdd for each range pin that powers up low, and the tap filter
    * - buffer
      - folded cascode with a PMOS pair, wide-swing PMOS cascode load and NMOS source follower, compensated at the follower gate to avss
 
@@ -67,22 +67,42 @@ Pins
    * - range
      - input
      - vdl domain
-     - low selects 0.6 V, high selects 0.9 V
+     - while range12 is low, low selects 0.6 V and high selects 0.9 V
+   * - range12
+     - input
+     - vdl domain
+     - high selects 1.2 V whatever range is, low at power-up
    * - trim0 to trim5
      - input
      - vdl domain
      - trim code in two's complement, trim0 the LSB and trim5 the sign bit, low at power-up (code 0)
    * - vref
      - output
-     - 0.6 V or 0.9 V
+     - 0.6 V, 0.9 V or 1.2 V
      - reference for 100 kOhm in parallel with 5 pF
+
+.. list-table:: Range pins
+   :header-rows: 1
+
+   * - range12
+     - range
+     - VREF
+   * - low
+     - low
+     - 0.6 V
+   * - low
+     - high
+     - 0.9 V
+   * - high
+     - either
+     - 1.2 V
 
 There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 
 Trim
 ----
 
-The trim changes the current into the string, so VREF moves by the same fraction on both ranges and the range ratios stay unit counts. Its current comes from a PMOS current-division ladder whose gates sit on a copy of the core's mirror gate ``vg``, filtered by 370 kOhm of narrow rppd and 4 pF to avdd as the iref gate is. The ladder's gates draw no DC current, so the filter moves no bias. Series devices of one gate voltage divide the current as an R-2R string does, so the legs of 32, 16, 8, 4, 2 and 1 LSB and the terminator of 1 LSB are unit counts of one 1.28/8 um device. Each leg of 16 to 1 LSB is cascoded and steered by two switches on its drain, onto an output bus when its bit is high and into avss when it is low, so no switch resistance sets VREF. The 32 LSB leg feeds an NMOS diode, and a copy of its current is drawn from the bus while trim5 is high. The bus reaches ``iref`` through 370 kOhm with 1 pF to avss, so that a code change draws the charge of a switching leg from the string over about 0.4 us rather than at once. The ladder carries its whole current of about 0.46 uA at every code, so the core sees the same load whatever the code. Every pin has its own level shifter of the range pin's kind, an sg13_lv inverter on vdl and an hv latch whose coupling capacitors set it low at power-up.
+The trim changes the current into the string, so VREF moves by the same fraction on every range and the range ratios stay unit counts. Its current comes from a PMOS current-division ladder whose gates sit on a copy of the core's mirror gate ``vg``, filtered by 370 kOhm of narrow rppd and 4 pF to avdd as the iref gate is. The ladder's gates draw no DC current, so the filter moves no bias. Series devices of one gate voltage divide the current as an R-2R string does, so the legs of 32, 16, 8, 4, 2 and 1 LSB and the terminator of 1 LSB are unit counts of one 1.28/8 um device. Each leg of 16 to 1 LSB is cascoded and steered by two switches on its drain, onto an output bus when its bit is high and into avss when it is low, so no switch resistance sets VREF. The 32 LSB leg feeds an NMOS diode, and a copy of its current is drawn from the bus while trim5 is high. The bus reaches ``iref`` through 370 kOhm with 1 pF to avss, so that a code change draws the charge of a switching leg from the string over about 0.4 us rather than at once. The ladder carries its whole current of about 0.46 uA at every code, so the core sees the same load whatever the code. Every pin has its own level shifter of the range pin's kind, an sg13_lv inverter on vdl and an hv latch whose coupling capacitors set it low at power-up.
 
 One LSB is 1/64 of the ladder's current, about 0.14% of the string current and so of VREF (0.84 mV on the 0.6 V range). The code is two's complement, and code 0 is the untrimmed design value, at which no current enters or leaves ``iref``. The last column of the table is VREF against code 0 on the nominal die at tt_3v3_27c, read by the trim bench in the clean-clone CI run of commit 2d2d67e (extracted core).
 
@@ -260,7 +280,7 @@ Curves
 
 Every curve is drawn by ``make plots`` (``doc/plots.py``), and each PNG names its source in its metadata. The curves of the temperature sweep, start-up, range step, supply glitch and noise come from ``signoff sim`` runs of their benches on the extracted core with the other blocks as schematic, and the drift spread, the supply rejection and VREF against trim code (under Trim) come from the sign-off run named above.
 
-VREF against temperature on the 0.6 V range at each corner (drift bench):
+VREF error from its nominal value against temperature on each range at each corner (drift bench, with the range pins set by ``--at level09=1`` and ``--at level12=1``):
 
 .. image:: vref_temperature.png
 
@@ -268,15 +288,15 @@ Drift over the 30 mismatch samples at each corner (drift bench, sign-off run):
 
 .. image:: drift_spread.png
 
-Supply rejection against frequency at each corner on both ranges, from 1 Hz to 10 MHz (psrr bench, sign-off run):
+Supply rejection against frequency at each corner on every range, from 1 Hz to 10 MHz (psrr bench, sign-off run):
 
 .. image:: psrr.png
 
-Start-up on both ranges from a 1 us supply ramp at tt_3v3_27c (startup bench):
+Start-up on every range from a 1 us supply ramp at tt_3v3_27c (startup bench):
 
 .. image:: startup.png
 
-Range step at tt_3v3_27c, range pin up at 30 us and down at 45 us (range_step bench):
+Range steps at tt_3v3_27c, every change between two ranges once, 15 us apart from 30 us (range_step bench):
 
 .. image:: range_step.png
 
@@ -291,7 +311,7 @@ Output noise density at tt_3v3_27c on both ranges (noise bench, sparse solver):
 Behavioural model
 -----------------
 
-``model/sauref.va`` is a Verilog-A model of VREF against temperature, supply, range and trim code for OpenVAF, with ports ``avdd avss range trim0 trim1 trim2 trim3 trim4 trim5 vref``, meant for long supply-noise records that the transistors cannot run. ``make model`` compiles it to ``build/model/sauref.osdi``. Its equations, the bench behind each parameter and its agreement at each corner are given in the model's own reference (``doc/model.rst``).
+``model/sauref.va`` is a Verilog-A model of VREF against temperature, supply, range and trim code for OpenVAF, with ports ``avdd avss range range12 trim0 trim1 trim2 trim3 trim4 trim5 vref``, meant for long supply-noise records that the transistors cannot run. ``make model`` compiles it to ``build/model/sauref.osdi``. Its equations, the bench behind each parameter and its agreement at each corner are given in the model's own reference (``doc/model.rst``).
 
 The model holds the Banba current with VBE(T) in its usual bandgap form, the mirror ratio, the tap ratio of each range, the buffer's offset and output resistance, and the supply transfer. That transfer is flat at the DC rejection up to the error amplifier's first pole, rises where the loop gain falls, and falls again above the tap filter's corner. Its parameters are fitted at each corner by the ``model`` bench from simulations of the blocks at that corner, and are never typed in. The same bench compares the model with the transistors over -40 C to 85 C on both ranges (the model row of the characteristics above, at most 1.5 mV) and compares the supply rejection at DC and a decade above the first pole (``model_psrr_gap``, at most 3 dB).
 
@@ -328,7 +348,7 @@ Range pin
    The range pin is a static CMOS input in the vdl domain, read by an sg13_lv inverter on vdl and a level-shifting latch on avdd. VREF settles to 0.5% within 4.1 us of a range edge in either direction at every corner (2.8 us at ff_3v6_85c, 3.4 us at tt_3v3_27c and 4.1 us at ss_3v0_m40c in the CI run of 2d2d67e). The pin has no clock, and a change may come at any time after start-up.
 
 Production trim
-   The code is found once for every die at 27 C and 3.3 V on the 0.6 V range (range pin low). Power the IP up and wait at least 27 us before the first reading. After a change of code, the trim's output bus settles with a time constant of about 0.7 us, so allow 5 us after a change of one or two codes and 8 us after a change of 16 or more before reading. A successive approximation on the offset-binary code (code + 32, so VREF rises with it) keeps each bit whose trial leaves VREF at or below 0.6 V, which gives the highest code at or below 0.6 V in six readings. A seventh reading of the code above it lets the tester pick the nearer of the two codes around 0.6 V. A sweep of every code finds the same code and gives the step and span, and it settles fastest in Gray order, where one pin changes at a time. Store the six bits in non-volatile memory and drive trim0 to trim5 from the SoC's logic domain on vdl. The pins power up low, so an undriven trim gives code 0, the untrimmed value. Because the trim scales the string current, the code found on the 0.6 V range serves the 0.9 V range as well.
+   The code is found once for every die at 27 C and 3.3 V on the 0.6 V range (range pin low). Power the IP up and wait at least 27 us before the first reading. After a change of code, the trim's output bus settles with a time constant of about 0.7 us, so allow 5 us after a change of one or two codes and 8 us after a change of 16 or more before reading. A successive approximation on the offset-binary code (code + 32, so VREF rises with it) keeps each bit whose trial leaves VREF at or below 0.6 V, which gives the highest code at or below 0.6 V in six readings. A seventh reading of the code above it lets the tester pick the nearer of the two codes around 0.6 V. A sweep of every code finds the same code and gives the step and span, and it settles fastest in Gray order, where one pin changes at a time. Store the six bits in non-volatile memory and drive trim0 to trim5 from the SoC's logic domain on vdl. The pins power up low, so an undriven trim gives code 0, the untrimmed value. Because the trim scales the string current, the code found on the 0.6 V range serves the 0.9 V and 1.2 V ranges as well.
 
 Logic supply absent or late
    With vdl absent, the latch's coupling capacitors and its hold device set it on the 0.6 V tap while avdd rises, and the trim pins' latches are built the same way to set code 0. On a 1 ms avdd ramp, with vdl absent and with vdl arriving 1 ms after avdd, VREF came up on the 0.6 V range within -0.28% to +0.67% of 0.6 V at all fifteen crossings of the specified ranges (Crossings, power-up results, ``make crossings`` at commit 7e9f487, extracted core with the other blocks as schematic). When vdl arrives with the range pin low, the range stays at 0.6 V. Range high is obeyed only once vdl is up.

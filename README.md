@@ -1,6 +1,6 @@
 # Sauref
 
-Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at `vref`, chosen by a range pin in the 1.2 V logic domain, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. Every analog device is an sg13_hv transistor, an npn13G2, an rppd resistor or a MIM capacitor of the kit, except the input inverters of the range and trim pins, which use sg13_lv devices on the logic supply. A six-bit trim in the same logic domain brings VREF to 0.6 V at 27 C in production.
+Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller on IHP SG13G2. It delivers 0.6 V or 0.9 V at `vref`, chosen by a range pin in the 1.2 V logic domain, or 1.2 V when a second pin, `range12`, is high, from a 3.0 V to 3.6 V analog supply over -40 C to 85 C, untrimmed, into 100 kOhm in parallel with 5 pF. Every analog device is an sg13_hv transistor, an npn13G2, an rppd resistor or a MIM capacitor of the kit, except the input inverters of the range and trim pins, which use sg13_lv devices on the logic supply. A six-bit trim in the same logic domain brings VREF to 0.6 V at 27 C in production.
 
 ```
             avdd                      vdl  trim0..trim5                  vdl   range
@@ -21,7 +21,7 @@ Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller 
    +------------------------+                                   +----------------------------------+
 ```
 
-The Banba core forces its two branch nodes to the same voltage, so each branch carries dVBE/R0 plus VBE/R1. A cascoded PMOS leg copies 0.9475 of that current into a string of the same rppd unit, and VREF is a resistor ratio times a bandgap voltage. The trim adds -32 to 31 LSB of about 0.14% each to that current, from a ladder on a filtered copy of `vg`, and adds nothing at code 0. The range network picks the 0.6 V or 0.9 V tap, the tap resistance and a MIM capacitor filter the supply noise, and the unity-gain buffer drives the ADC ladder. Both loops are closed at the top level (`vamp` to `vg`, `out` to `fb`) in `circuits/sauref.spice`, so the loop benches can break them there.
+The Banba core forces its two branch nodes to the same voltage, so each branch carries dVBE/R0 plus VBE/R1. A cascoded PMOS leg copies 0.9475 of that current into a string of the same rppd unit, and VREF is a resistor ratio times a bandgap voltage. The trim adds -32 to 31 LSB of about 0.14% each to that current, from a ladder on a filtered copy of `vg`, and adds nothing at code 0. The range network picks the 0.6 V, 0.9 V or 1.2 V tap, the tap resistance and a MIM capacitor filter the supply noise, and the unity-gain buffer drives the ADC ladder. Both loops are closed at the top level (`vamp` to `vg`, `out` to `fb`) in `circuits/sauref.spice`, so the loop benches can break them there.
 
 ## Pins
 
@@ -30,9 +30,16 @@ The Banba core forces its two branch nodes to the same voltage, so each branch c
 | avdd | supply | 3.0 V to 3.6 V | analog supply |
 | avss | ground | 0 V | analog ground and substrate |
 | vdl | supply | 1.08 V to 1.32 V | logic supply of the range and trim inputs |
-| range | input | vdl domain | low selects 0.6 V, high selects 0.9 V; with vdl absent or late the network powers up on 0.6 V |
+| range | input | vdl domain | while range12 is low, low selects 0.6 V and high selects 0.9 V |
+| range12 | input | vdl domain | high selects 1.2 V, whatever range is. With vdl absent or late both range latches power up low (0.6 V) |
 | trim0 to trim5 | input | vdl domain | trim code in two's complement, trim0 the LSB and trim5 the sign bit. With vdl absent or late every bit powers up low (code 0, untrimmed) |
-| vref | output | 0.6 V or 0.9 V | reference, for 100 kOhm in parallel with 5 pF |
+| vref | output | 0.6 V, 0.9 V or 1.2 V | reference, for 100 kOhm in parallel with 5 pF |
+
+| range12 | range | VREF |
+|---|---|---|
+| low | low | 0.6 V |
+| low | high | 0.9 V |
+| high | either | 1.2 V |
 
 There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 
