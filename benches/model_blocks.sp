@@ -29,9 +29,20 @@ rloadhigh vrefhigh 0 100k
 cloadhigh vrefhigh 0 5p
 iouthigh 0 vrefhigh dc 0 ac 0
 
-* range pin and a trim pin's level shifter swept across their thresholds
+* 1.2 V range
+ireftop 0 toptop dc {iref} ac 1
+xrangetop avdd 0 vdl 0 vdl toptop vtaptop rangenet
+ibiastop 0 biastop dc {ibias}
+xbuffertop avdd 0 vtaptop vreftop vreftop biastop buffer
+rloadtop vreftop 0 100k
+cloadtop vreftop 0 5p
+iouttop 0 vreftop dc 0 ac 0
+
+* range pin, range12 pin and a trim pin's level shifter swept across their thresholds
 irefsweep 0 topsweep dc {iref}
 xrangesweep avdd 0 vdl sweep 0 topsweep vtapsweep rangenet
+iref12sweep 0 top12sweep dc {iref}
+xrange12sweep avdd 0 vdl 0 sweep top12sweep vtap12sweep rangenet
 xshift avdd 0 vdl sweep shifton shiftoff trimshift
 
 .else
@@ -63,20 +74,23 @@ vsign outsign top 0
 set num_threads=1
 set wr_singlescale
 if block = 0
-  save v(toplow) v(tophigh) v(vtaplow) v(vtaphigh) v(vreflow) v(vrefhigh) v(vtapsweep) v(shifton)
+  save v(toplow) v(tophigh) v(toptop) v(vtaplow) v(vtaphigh) v(vtaptop) v(vreflow) v(vrefhigh) v(vreftop)
+  save v(vtapsweep) v(vtap12sweep) v(shifton)
   op
   dc temp -40 85 5
-  wrdata blocks_temp.txt v(toplow) v(tophigh) v(vtaplow) v(vtaphigh) v(vreflow) v(vrefhigh)
+  wrdata blocks_temp.txt v(toplow) v(tophigh) v(toptop) v(vtaplow) v(vtaphigh) v(vtaptop) v(vreflow) v(vrefhigh) v(vreftop)
   dc vsweep 0 $&logic 0.002
-  wrdata blocks_range.txt v(vtapsweep) v(shifton)
+  wrdata blocks_range.txt v(vtapsweep) v(vtap12sweep) v(shifton)
   ac dec 20 10 100meg
-  wrdata blocks_tap.txt v(vtaplow) v(vtaphigh)
+  wrdata blocks_tap.txt v(vtaplow) v(vtaphigh) v(vtaptop)
   alter ireflow acmag=0
   alter irefhigh acmag=0
+  alter ireftop acmag=0
   alter ioutlow acmag=1
   alter iouthigh acmag=1
+  alter iouttop acmag=1
   ac dec 20 10 100meg
-  wrdata blocks_out.txt v(vreflow) v(vrefhigh)
+  wrdata blocks_out.txt v(vreflow) v(vrefhigh) v(vreftop)
 else
   save i(vzero) i(vbit0) i(vbit1) i(vbit2) i(vbit3) i(vbit4) i(vsign)
   * the legs' shares are lines in temperature, so six points are enough

@@ -4,8 +4,9 @@ sauref model comparison, whole chain over temperature on one range at one trim c
 vsup avdd 0 dc {vdd} pwl(0 0 1u {vdd})
 vdlsrc vdl 0 dc {vdl} pwl(0 0 1u {vdl})
 
-* range and trim pins follow vdl, scaled by high and bit0 to bit5 (0 or 1) from measure/model.py
+* range and trim pins follow vdl, scaled by high, high12 and bit0 to bit5 (0 or 1) from measure/model.py
 erange range 0 vdl 0 {high}
+erange12 range12 0 vdl 0 {high12}
 etrim0 trim0 0 vdl 0 {bit0}
 etrim1 trim1 0 vdl 0 {bit1}
 etrim2 trim2 0 vdl 0 {bit2}
@@ -18,7 +19,7 @@ xcore avdd 0 vg vg va vb iref ibias holdb bgcore
 xstart avdd 0 vg va vb holdb startup
 viref iref top 0
 xtrim avdd 0 vdl vg top trim0 trim1 trim2 trim3 trim4 trim5 trim
-xrange avdd 0 vdl range 0 top vtap rangenet
+xrange avdd 0 vdl range range12 top vtap rangenet
 vibias ibias ibias_in 0
 xbuffer avdd 0 vtap vref vref ibias_in buffer
 rload vref 0 100k

@@ -1,7 +1,31 @@
 Behavioural model
 =================
 
-``model/sauref.va`` gives VREF against temperature, supply, range and trim code in continuous time, for OpenVAF. ``make model`` compiles it to ``build/model/sauref.osdi``, which a deck loads with ``pre_osdi`` in its control block and instantiates as an N device of model type ``sauref`` (ports ``avdd avss range trim0 trim1 trim2 trim3 trim4 trim5 vref``, the IP's pins without ``vdl``). Temperature comes from the simulator.
+``model/sauref.va`` gives VREF against temperature, supply, range and trim code in continuous time, for OpenVAF. ``make model`` compiles it to ``build/model/sauref.osdi``, which a deck loads with ``pre_osdi`` in its control block and instantiates as an N device of model type ``sauref``. Temperature comes from the simulator.
+
+The ports are the IP's pins without ``vdl``, in this order: ``avdd avss range range12 trim0 trim1 trim2 trim3 trim4 trim5 vref``. The logic pins are read against avss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Function
+     - Threshold
+   * - ``avdd``, ``avss``
+     - analog supply and ground
+     -
+   * - ``range``
+     - low selects 0.6 V, high selects 0.9 V, while range12 is low
+     - ``vth``
+   * - ``range12``
+     - high selects 1.2 V, whatever the level of range
+     - ``vth12``
+   * - ``trim0`` to ``trim5``
+     - trim code, two's complement with trim5 the sign
+     - ``vtrim``
+   * - ``vref``
+     - reference output, through ``rout``
+     -
 
 Equations
 ---------
@@ -20,15 +44,23 @@ The iref leg copies the core current with the mirror ratio into the string, and 
 
    I_{string} = m \, I_{core} \, (1 + t(T)), \qquad t(T) = \left( \sum_{k=0}^{4} w_k b_k - w_5 b_5 \right) (1 + TC_w \Delta T)
 
-where m is ``mirror``, w_k is ``weight0`` to ``weight5``, TC_w is ``weighttc`` and b_k is trim pin k judged against ``vtrim``. The weights ``weight0`` to ``weight4`` are the ladder's legs of 1 to 16 LSB, and ``weight5`` is the copy of the 32 LSB leg that trim5 draws out of the string, so the code is two's complement and code 0 adds nothing. The tap voltage is ``tap * Istring * rstring * rho``, and rho cancels between R1, R0 and the string. Both the range pin and the trim pins switch through a smooth step of width ``vwidth``, ``0.5 * (1 + tanh((V - threshold)/vwidth))``, at their level shifters' thresholds ``vth`` and ``vtrim``. The buffer adds its offset (linear in temperature) and drives the pin through ``rout``.
+where m is ``mirror``, w_k is ``weight0`` to ``weight5``, TC_w is ``weighttc`` and b_k is trim pin k judged against ``vtrim``. The weights ``weight0`` to ``weight4`` are the ladder's legs of 1 to 16 LSB, and ``weight5`` is the copy of the 32 LSB leg that trim5 draws out of the string, so the code is two's complement and code 0 adds nothing. The tap voltage is ``tap * Istring * rstring * rho``, and rho cancels between R1, R0 and the string. The tap ratios ``tap06``, ``tap09`` and ``tap12`` are taken against the top of the string, which is the 1.2 V tap.
 
-The supply gain from avdd to VREF is the DC gain ``psrr06`` or ``psrr09`` times a transfer that rises where the core loop gain falls:
+Every logic pin switches through a smooth step of width ``vwidth``, ``0.5 * (1 + tanh((V - threshold)/vwidth))``, at its own level shifter's threshold. With s the step of range and u the step of range12, each parameter that belongs to a range (the tap ratio, the buffer's offset, the DC supply gain, the feed-through and the tap filter's corner) takes the value
+
+.. math::
+
+   p = (1 - u) \left( p_{06} + (p_{09} - p_{06}) \, s \right) + u \, p_{12}
+
+so range12 high selects the 1.2 V value whatever range is. The buffer adds its offset (linear in temperature) and drives the pin through ``rout``.
+
+The supply gain from avdd to VREF is the DC gain ``psrr06``, ``psrr09`` or ``psrr12`` times a transfer that rises where the core loop gain falls:
 
 .. math::
 
    H(s) = H_0 \frac{(1 \pm s/\omega_{p1})(1 \pm s/\omega_{p2})}{1 + s/(Q\omega_L) + s^2/\omega_L^2} \cdot \frac{1}{1 + s/\omega_{tap}} + H_{hf} \frac{s/\omega_{hf}}{1 + s/\omega_{hf}}
 
-Each pole of the loop gain (``fpole1``, the error amplifier's first pole, and ``fpole2``) is a zero of the supply gain, until the loop's crossover ``floop`` with its peaking ``qloop``. The tap filter (``ftap06``, ``ftap09``) then rolls the gain off, and a feed-through of the buffer (``psrrhf06``, ``psrrhf09`` above ``fhf``) sets the floor at tens of MHz. The signs ``sign1`` and ``sign2`` are negative where the zero lies in the right half plane, which the transistors show as a phase lag while the gain rises. The supply term acts on avdd less ``vnom``, the supply of the fit, so the model is linear about that supply.
+Each pole of the loop gain (``fpole1``, the error amplifier's first pole, and ``fpole2``) is a zero of the supply gain, until the loop's crossover ``floop`` with its peaking ``qloop``. The tap filter (``ftap06``, ``ftap09``, ``ftap12``) then rolls the gain off, and a feed-through of the buffer (``psrrhf06``, ``psrrhf09``, ``psrrhf12`` above ``fhf``) sets the floor at tens of MHz. The loop terms are shared by the three ranges. The signs ``sign1`` and ``sign2`` are negative where the zero lies in the right half plane, which the transistors show as a phase lag while the gain rises. The supply term acts on avdd less ``vnom``, the supply of the fit, so the model is linear about that supply.
 
 The model has no noise, no start-up and no range transient beyond the tap filter. A trim code takes effect at once, and the supply terms, fitted at code 0, hold at every code.
 
@@ -55,31 +87,34 @@ The model bench (``python3 -m measure.model``, bench ``model`` of ``signoff/saur
    * - ``rstring``, ``tc1``, ``tc2``
      - rangenet alone on an ideal current of the chain's iref (``benches/model_blocks.sp`` with ``block`` 0), -40 to 85 C
      - quadratic in temperature
-   * - ``tap06``, ``tap09``
-     - the same run, vtap over the top of the string
+   * - ``tap06``, ``tap09``, ``tap12``
+     - the same run, one rangenet on each range, vtap over the top of the string
      - ratio at the corner's temperature
    * - ``vth``
-     - rangenet with its range pin swept upward from 0 V to vdl
+     - rangenet with its range pin swept upward from 0 V to vdl, range12 low
      - half-way point of the tap
+   * - ``vth12``
+     - a second rangenet with range low and its range12 pin swept the same way
+     - half-way point of the tap, from 0.6 V to 1.2 V
    * - ``vtrim``
      - one trim pin's level shifter (``trimshift``) in the same sweep
      - half-way point of its output
    * - ``weight0`` to ``weight5``, ``weighttc``
      - the trim alone (``block`` 1) at code 0, with each of trim0 to trim4 high alone and with trim5 high alone, its gate on the chain's ``vg`` and its output into an ammeter at the chain's string top, both following the chain's sweep, -40 to 85 C in steps of 25 C
      - each output less the output at code 0, over the chain's iref at the same temperature, as a line in temperature. The coefficient is shared, the least-squares ratio of the slopes to the weights
-   * - ``offset06``, ``offset09`` and their slopes, ``rout``
+   * - ``offset06``, ``offset09``, ``offset12`` and their slopes, ``rout``
      - the buffer on each tap, loaded with 100 kOhm and 5 pF, fed with the chain's ibias
-     - linear in temperature, output impedance at 10 Hz
-   * - ``ftap06``, ``ftap09``
+     - linear in temperature, output impedance at 10 Hz averaged over the ranges
+   * - ``ftap06``, ``ftap09``, ``ftap12``
      - AC from the iref current to vtap, buffer attached
      - 3 dB corner
-   * - ``psrr06``, ``psrr09``, ``fpole1``, ``sign1``
-     - supply rejection of the whole chain, 10 Hz to 100 MHz (``benches/psrr_ac.sp``)
-     - gain at 10 Hz; zero from the points 1.25 to 4 times above it, sign from the phase
+   * - ``psrr06``, ``psrr09``, ``psrr12``, ``fpole1``, ``sign1``
+     - supply rejection of the whole chain on each range, 10 Hz to 100 MHz (``benches/psrr_ac.sp``)
+     - gain at 10 Hz; zero from the points 1.25 to 4 times above it, sign from the phase, ``fpole1`` the geometric mean over the ranges
    * - ``fpole2``, ``sign2``, ``floop``, ``qloop``
-     - the same curves, up to three times the tap corner
-     - least squares of the log magnitude, both ranges together
-   * - ``psrrhf06``, ``psrrhf09``, ``fhf``
+     - the same curves, up to three times the highest tap corner
+     - least squares of the log magnitude, the three ranges together
+   * - ``psrrhf06``, ``psrrhf09``, ``psrrhf12``, ``fhf``
      - the same curves, above each tap corner
      - least squares of the complex gain
 
@@ -90,9 +125,42 @@ The trim's share of iref is fitted over temperature rather than taken at the cor
 Agreement
 ---------
 
-The bench runs the whole chain over -40 to 85 C from a settled power-up, on both ranges at code 0 and on the 0.6 V range at codes -32 and 31, each chain in a deck of its own, and the model at the same points. It prints the largest difference of VREF over all four (``max_error_mv``, limit 1.5 mV) and the largest at each code (``error_code0_mv``, ``error_minus32_mv``, ``error_plus31_mv``). The trim acts at the string top, which both ranges share, so the ends of the code are run on one range only. It also compares the supply rejection at DC and a decade above ``fpole1`` on both ranges (``psrr_gap_db``) and writes both curves to ``psrr_curve.txt`` in its run folder (frequency, transistors on 0.6 V and 0.9 V, model on 0.6 V and 0.9 V, in dB of rejection).
+The bench runs the whole chain over -40 to 85 C from a settled power-up, on each range at code 0 and on the 1.2 V range at codes -32 and 31, each chain in a deck of its own, and the model at the same points. The trim acts at the string top, which every range shares, so the ends of the code are run on one range only. They run on 1.2 V, where VREF and the buffer's input are highest and the buffer has the least headroom. The model's error is nearly the same fraction of VREF on every range, so the 1.2 V chains carry the largest error in millivolts.
 
-Figures from the model bench in the clean-clone CI run of commit 89bf741 on 2026-12-26, extracted core with startup, rangenet and buffer as schematic:
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Content
+     - Row
+   * - ``max_error_mv``
+     - largest difference of VREF over the five chains
+     - ``model_agreement``, at most 1.5 mV
+   * - ``modes_error_mv``
+     - largest difference over the 1.2 V chain at code 0 and the chains at codes -32 and 31
+     - ``model_agreement_modes``, at most 1.5 mV
+   * - ``error_code0_mv``, ``error_minus32_mv``, ``error_plus31_mv``
+     - largest difference at each code
+     -
+   * - ``error_low_mv``, ``error_high_mv``, ``error_top_mv``, ``error_top_minus32_mv``, ``error_top_plus31_mv``
+     - largest difference of each chain (0.6 V, 0.9 V and 1.2 V at code 0, then 1.2 V at -32 and 31)
+     -
+   * - ``tap06_ratio``, ``tap09_ratio``, ``tap12_ratio``
+     - fitted tap ratios
+     - ``model_tap06``, 0.495 to 0.505
+   * - ``psrr06_dc_db`` to ``model_psrr12_decade_db``
+     - supply rejection of the transistors and of the model on each range, at DC and a decade above ``fpole1``
+     -
+   * - ``psrr_gap_db``
+     - largest difference of those points over every range
+     - ``model_psrr_gap``, at most 3 dB
+   * - ``range_threshold_v``, ``range12_threshold_v``
+     - ``vth`` and ``vth12``
+     -
+
+The supply-rejection curves go to ``psrr_curve.txt`` in the run folder (frequency, then the transistors and the model on 0.6 V, 0.9 V and 1.2 V, in dB of rejection).
+
+Figures from the model bench in the clean-clone CI run of commit 89bf741 on 2026-12-26, before the third range was added, extracted core with startup, rangenet and buffer as schematic:
 
 .. list-table::
    :header-rows: 1
@@ -158,12 +226,12 @@ The bench also prints the fitted trim at the corner's temperature: the mean step
      - -219
      - 0.691
 
-The end codes run on the 0.6 V range, so their errors are smaller than the 0.9 V range's at code 0. Scaled by the trim, the model's error at either end of the code stays within about 40 uV of its error at code 0 at the same temperature, so the trim adds little to the model's error.
+In these runs the end codes ran on the 0.6 V range, so their errors are smaller than the 0.9 V range's at code 0. Scaled by the trim, the model's error at either end of the code stays within about 40 uV of its error at code 0 at the same temperature, so the trim adds little to the model's error.
 
 Supply-noise record
 -------------------
 
-``make noise-record`` (run at commit 89bf741 on 2026-12-26 for the figures below) fits the model at tt_3v3_27c through the model bench and then runs ``measure/noise_record.py`` on the model alone: 10 ms of Gaussian supply noise, 10 mV rms with a flat spectrum up to 1 MHz (an ideal low-pass on white noise from seed 1, sampled every 0.25 us and written as a PWL source), on both ranges with the 100 kOhm and 5 pF load. It prints VREF's rms and peak deviation from its mean, and the rms that the model's own AC gain predicts for the same spectrum.
+``make noise-record`` (run at commit 89bf741 on 2026-12-26 for the figures below) fits the model at tt_3v3_27c through the model bench and then runs ``measure/noise_record.py`` on the model alone: 10 ms of Gaussian supply noise, 10 mV rms with a flat spectrum up to 1 MHz (an ideal low-pass on white noise from seed 1, sampled every 0.25 us and written as a PWL source), on each range with the 100 kOhm and 5 pF load. It prints VREF's rms and peak deviation from its mean, and the rms that the model's own AC gain predicts for the same spectrum.
 
 .. list-table::
    :header-rows: 1
@@ -181,4 +249,4 @@ Supply-noise record
      - 234
      - 59.5
 
-The record reads about 5% below the AC prediction, because the PWL source's linear interpolation attenuates the spectrum towards 1 MHz. The record is model only and runs outside CI.
+The record reads about 5% below the AC prediction, because the PWL source's linear interpolation attenuates the spectrum towards 1 MHz. The record is model only and runs outside CI. It now also runs the 1.2 V range (``vref12_rms_uv`` and the like), which the run above predates.

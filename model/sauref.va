@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sauref(avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref);
-    inout avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref;
-    electrical avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref;
+module sauref(avdd, avss, range, range12, trim0, trim1, trim2, trim3, trim4, trim5, vref);
+    inout avdd, avss, range, range12, trim0, trim1, trim2, trim3, trim4, trim5, vref;
+    electrical avdd, avss, range, range12, trim0, trim1, trim2, trim3, trim4, trim5, vref;
 
     // supply term states: loop poles, closed-loop resonance, tap filter, buffer feed-through
     electrical npole1, npole2, nloop, nslope, ntap, nfeed;
@@ -21,12 +21,14 @@ module sauref(avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref)
 
     // iref leg and string
     parameter real mirror = 0.9475 from (0:inf);
-    parameter real rstring = 180e3 from (0:inf);
-    parameter real tap06 = 0.6667 from (0:inf);
-    parameter real tap09 = 1.0 from (0:inf);
+    parameter real rstring = 240e3 from (0:inf);
+    parameter real tap06 = 0.5 from (0:inf);
+    parameter real tap09 = 0.75 from (0:inf);
+    parameter real tap12 = 1.0 from (0:inf);
 
     // level shifters
     parameter real vth = 0.6;
+    parameter real vth12 = 0.6;
     parameter real vtrim = 0.6;
     parameter real vwidth = 0.01 from (0:inf);
 
@@ -42,14 +44,17 @@ module sauref(avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref)
     // buffer
     parameter real offset06 = 0;
     parameter real offset09 = 0;
+    parameter real offset12 = 0;
     parameter real offset06tc = 0;
     parameter real offset09tc = 0;
+    parameter real offset12tc = 0;
     parameter real rout = 10 from (0:inf);
 
     // supply rejection
     parameter real vnom = 3.3 from (0:inf);
     parameter real psrr06 = 1e-4;
     parameter real psrr09 = 1e-4;
+    parameter real psrr12 = 1e-4;
     parameter real fpole1 = 1.5e3 from (0:inf);
     parameter real sign1 = -1 from [-1:1];
     parameter real fpole2 = 50e3 from (0:inf);
@@ -58,17 +63,26 @@ module sauref(avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref)
     parameter real qloop = 0.7 from (0:inf);
     parameter real ftap06 = 550e3 from (0:inf);
     parameter real ftap09 = 370e3 from (0:inf);
+    parameter real ftap12 = 280e3 from (0:inf);
     parameter real psrrhf06 = 0;
     parameter real psrrhf09 = 0;
+    parameter real psrrhf12 = 0;
     parameter real fhf = 4e6 from (0:inf);
 
     real temp, dtemp, vt, vbe, rho, icore, trim, iref, vtop;
-    real select, tap, offset, psrr, psrrhf, wtap, supply;
+    real select, upper, tap, offset, psrr, psrrhf, wtap, supply;
 
     analog function real level;
         input voltage, threshold, width;
         real voltage, threshold, width;
         level = 0.5*(1 + tanh((voltage - threshold)/width));
+    endfunction
+
+    // range picks 0.6 V or 0.9 V, and range12 overrides it with 1.2 V
+    analog function real pick;
+        input value06, value09, value12, select, upper;
+        real value06, value09, value12, select, upper;
+        pick = (1 - upper)*(value06 + (value09 - value06)*select) + upper*value12;
     endfunction
 
     analog begin
@@ -91,11 +105,12 @@ module sauref(avdd, avss, range, trim0, trim1, trim2, trim3, trim4, trim5, vref)
         iref = mirror*icore*(1 + trim);
         vtop = iref*rstring*rho;
         select = level(V(range, avss), vth, vwidth);
-        tap = tap06 + (tap09 - tap06)*select;
-        offset = offset06 + offset06tc*dtemp + (offset09 - offset06 + (offset09tc - offset06tc)*dtemp)*select;
-        psrr = psrr06 + (psrr09 - psrr06)*select;
-        psrrhf = psrrhf06 + (psrrhf09 - psrrhf06)*select;
-        wtap = `M_TWO_PI*(ftap06 + (ftap09 - ftap06)*select);
+        upper = level(V(range12, avss), vth12, vwidth);
+        tap = pick(tap06, tap09, tap12, select, upper);
+        offset = pick(offset06 + offset06tc*dtemp, offset09 + offset09tc*dtemp, offset12 + offset12tc*dtemp, select, upper);
+        psrr = pick(psrr06, psrr09, psrr12, select, upper);
+        psrrhf = pick(psrrhf06, psrrhf09, psrrhf12, select, upper);
+        wtap = `M_TWO_PI*pick(ftap06, ftap09, ftap12, select, upper);
 
         // each pole of the loop gain is a zero of the supply gain, until the loop's crossover
         supply = V(avdd, avss) - vnom;

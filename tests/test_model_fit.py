@@ -4,10 +4,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.model import (CHAINS, ModelError, at_frequency, chain_deck, code_bits, corner_frequency, fit_core,
-                           fit_feed, fit_loop, fit_resistor, fit_supply, fit_trim, fit_vbe, largest_gap,
-                           level_threshold, model_deck, read_table, supply_response, temperature_function,
-                           thermal_voltage, trim_share, vbe_curve)
+from measure.model import (CHAINS, MODES, RANGE_CHAINS, RANGES, ModelError, agreement, at_frequency, chain_deck,
+                           code_bits, corner_frequency, fit_core, fit_feed, fit_loop, fit_resistor, fit_supply,
+                           fit_trim, fit_vbe, largest_gap, level_threshold, model_deck, read_table, supply_response,
+                           temperature_function, thermal_voltage, trim_share, vbe_curve)
 
 CASES = Path(__file__).parent / "cases"
 TEMPS = np.arange(-40, 85.1, 2.5) + 273.15
@@ -95,20 +95,21 @@ def test_supply_fit_needs_a_flat_start():
 
 @pytest.mark.parametrize("sign2", [-1.0, 1.0])
 def test_loop_fit_returns_its_second_pole_and_resonance(sign2):
-    gains = [supply_response(FREQUENCY, dc, 1500, -1, 40e3, sign2, 300e3, 2.0, ftap)
-             for dc, ftap in ((4e-5, 500e3), (5e-5, 360e3))]
-    pole2, found_sign, floop, qloop = fit_loop(FREQUENCY, gains, [(4e-5, 1500, -1), (5e-5, 1500, -1)],
-                                               [500e3, 360e3], top=2e6)
+    ranges = ((4e-5, 500e3), (5e-5, 360e3), (7e-5, 280e3))
+    gains = [supply_response(FREQUENCY, dc, 1500, -1, 40e3, sign2, 300e3, 2.0, ftap) for dc, ftap in ranges]
+    pole2, found_sign, floop, qloop = fit_loop(FREQUENCY, gains, [(dc, 1500, -1) for dc, _ in ranges],
+                                               [ftap for _, ftap in ranges], top=2e6)
     assert (pole2, floop, qloop) == pytest.approx((40e3, 300e3, 2.0), rel=1e-3)
     assert found_sign == sign2
 
 
-@pytest.mark.parametrize("feeds", [(2e-3, 3e-3), (-3e-3, 2e-3)])
+@pytest.mark.parametrize("feeds", [(2e-3, 3e-3, 4e-3), (-3e-3, 2e-3, -1e-3)])
 def test_feed_fit_returns_each_range(feeds):
-    cores = [(4e-5, 1500, -1, 40e3, -1, 300e3, 1.2), (5e-5, 1500, -1, 40e3, -1, 300e3, 1.2)]
+    cores = [(dc, 1500, -1, 40e3, -1, 300e3, 1.2) for dc in (4e-5, 5e-5, 7e-5)]
+    ftaps = (500e3, 360e3, 280e3)
     gains = [supply_response(FREQUENCY, *core, ftap=ftap, feed=feed, ffeed=4e6)
-             for core, ftap, feed in zip(cores, (500e3, 360e3), feeds)]
-    found, ffeed = fit_feed(FREQUENCY, gains, cores, [500e3, 360e3])
+             for core, ftap, feed in zip(cores, ftaps, feeds)]
+    found, ffeed = fit_feed(FREQUENCY, gains, cores, list(ftaps))
     assert found == pytest.approx(list(feeds), rel=1e-3) and ffeed == pytest.approx(4e6, rel=1e-3)
 
 
@@ -151,6 +152,13 @@ def test_level_threshold():
     level = np.linspace(0, 1.2, 601)
     vtap = np.where(level < 0.715, 0.6, 0.9)
     assert level_threshold(level, vtap) == pytest.approx(0.715, abs=0.003)
+
+
+def test_level_threshold_of_the_range12_sweep():
+    # range low, so the tap steps from 0.6 V to 1.2 V at range12's own latch
+    level = np.linspace(0, 1.2, 601)
+    vtap = np.where(level < 0.683, 0.6, 1.2)
+    assert level_threshold(level, vtap) == pytest.approx(0.683, abs=0.003)
 
 
 def test_level_threshold_without_a_switch_fails():
@@ -247,19 +255,48 @@ def test_temperature_function():
         temperature_function("gate", [-40, 27, 85], [2.0, 2.0])
 
 
-# decks
+# chains and decks
+
+def test_every_range_has_a_chain_at_code_0():
+    assert RANGE_CHAINS == {"06": "low", "09": "high", "12": "top"}
+    assert list(RANGES) == ["06", "09", "12"]
+
+
+def test_modes_are_the_top_range_and_the_trim_ends():
+    assert {CHAINS[name] for name in MODES} == {("12", 0), ("12", -32), ("12", 31)}
+
+
+def test_agreement_over_chains_modes_and_codes():
+    gaps = {"low": 0.3, "high": 0.9, "top": 0.6, "top_minus32": 0.5, "top_plus31": 0.7}
+    largest, modes, codes = agreement(gaps)
+    assert largest == 0.9 and modes == 0.7
+    assert codes == {"code0": 0.9, "minus32": 0.5, "plus31": 0.7}
+
+
+def test_agreement_needs_every_chain():
+    with pytest.raises(ModelError, match="top_plus31"):
+        agreement({"low": 0.3, "high": 0.9, "top": 0.6, "top_minus32": 0.5})
+
 
 def test_chain_deck_sets_range_and_code():
-    lines = chain_deck(0, -32)
-    assert ".param high=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1" in lines
+    lines = chain_deck("06", -32)
+    assert ".param high=0 high12=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=1" in lines
     assert any(line.startswith(".include /") and line.endswith("circuits/sauref.spice") for line in lines)
-    assert ".param high=1 bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=0" in chain_deck(1, 31)
+    assert ".param high=1 high12=0 bit0=1 bit1=1 bit2=1 bit3=1 bit4=1 bit5=0" in chain_deck("09", 31)
+    assert ".param high=0 high12=1 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0" in chain_deck("12", 0)
+    with pytest.raises(ModelError):
+        chain_deck("15", 0)
 
 
 def test_model_deck_ties_each_chain_code():
     lines = model_deck("header.spice", [".model sauref_fit sauref"], "sauref.osdi")
     instances = [line.split() for line in lines if line.startswith("n")]
     assert [words[0][1:] for words in instances] == list(CHAINS)
-    assert all(len(words) == 12 and words[-1] == "sauref_fit" for words in instances)
-    plus = next(words for words in instances if words[0] == "nlow_plus31")
-    assert plus[2:10] == ["0", "0", "vdl", "vdl", "vdl", "vdl", "vdl", "0"]
+    assert all(len(words) == 13 and words[-1] == "sauref_fit" for words in instances)
+    pins = {words[0][1:]: words[3:11] for words in instances}
+    assert pins["low"] == ["0"] * 8
+    assert pins["high"] == ["vdl"] + ["0"] * 7
+    assert pins["top"] == ["0", "vdl"] + ["0"] * 6
+    assert pins["top_plus31"] == ["0", "vdl", "vdl", "vdl", "vdl", "vdl", "vdl", "0"]
+    assert pins["top_minus32"] == ["0", "vdl", "0", "0", "0", "0", "0", "vdl"]
+    assert "wrdata model_ac.txt v(vref_low) v(vref_high) v(vref_top)" in lines

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.noise_record import RecordError, band_limited_noise, card_value, deviation
+from measure.noise_record import RANGES, RecordError, band_limited_noise, card_value, deviation, instances
 
 
 def test_noise_has_its_rms_and_bandwidth():
@@ -33,3 +33,11 @@ def test_card_value():
     assert card_value(card, "vnom") == 3.3 and card_value(card, "psrr06") == -4e-5
     with pytest.raises(RecordError):
         card_value(card, "fpole1")
+
+
+def test_instances_take_range12_after_range():
+    lines = [line.split() for line in instances() if line.startswith("n")]
+    assert [words[0] for words in lines] == [f"n{node}" for node in RANGES]
+    assert all(len(words) == 13 and words[-1] == "sauref_fit" for words in lines)
+    assert [words[3:5] for words in lines] == [["0", "0"], ["logic", "0"], ["0", "logic"]]
+    assert all(words[5:11] == ["0"] * 6 for words in lines)

@@ -150,7 +150,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
 | the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees. At ss_3v0_m40c and tt_3v3_27c the latched chain's operating point is found only on the settling script's repeat with 10 TOhm on every node (design notes, Simulation) |
-| the 0.6 V transmission gate moved one unit up the string (11 of 15 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 0.733 against 0.66 to 0.673) |
+| the 0.6 V transmission gate moved one unit up the string (11 of 20 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 11/20 against 0.495 to 0.505) |
 | the steering switches of trim bits 0 and 1 swapped, so the 1 LSB leg follows trim1 and the 2 LSB leg trim0 | `trim_bits.patch` | `trim_step`: the code sweep steps by about +2, -1 and +2 LSB, and a step that is not positive fails the row |
 
 Sauref has no clocked logic. The range and trim pins drive transistor-level level shifters inside `rangenet` and `trim`, which the benches simulate as transistors, so there is no logic and no logic fault.
@@ -163,7 +163,7 @@ The reference manual of the IP is `doc/datasheet.rst`: the design, pins, the tri
 
 ## Model
 
-`model/sauref.va` is a Verilog-A model of VREF against temperature, supply, range and trim code, with the supply rejection's dynamics, for long supply-noise records. The `model` bench fits its parameters to block simulations at each corner (extracted core), compares it with the whole chain over -40 to 85 C on both ranges at code 0 and on the 0.6 V range at codes -32 and 31, and writes the supply-rejection curves of both to `psrr_curve.txt` in its run folder. Its equations, the source of each parameter, the agreement at each corner and a 10 ms noise record are in `doc/model.rst`.
+`model/sauref.va` is a Verilog-A model of VREF against temperature, supply, range and trim code, with the supply rejection's dynamics, for long supply-noise records. The `model` bench fits its parameters to block simulations at each corner (extracted core), compares it with the whole chain over -40 to 85 C on each of the three ranges at code 0 and on the 1.2 V range at codes -32 and 31, and writes the supply-rejection curves of every range to `psrr_curve.txt` in its run folder. Its equations, the source of each parameter, the agreement at each corner and a 10 ms noise record are in `doc/model.rst`.
 
 ## Use
 
