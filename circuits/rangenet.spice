@@ -52,28 +52,30 @@ xshift avdd avss vdl range selhi sello rangeshift
 xshift12 avdd avss vdl range12 seltop selbase rangeshift
 
 * tap selection in two steps, range between the 0.6 V and 0.9 V taps, then range12 between that and the top
-* on resistance small against the tap resistance
-xmnglo s10 sello vsel avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpglo s10 selhi vsel avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnghi s15 selhi vsel avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpghi s15 sello vsel avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmngbase vsel selbase vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpgbase vsel seltop vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmngtop iref seltop vtap avss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpgtop iref selbase vtap avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* nmos switches of least size, because an on switch holds its gate at avdd and a pmos switch its well, and both
+* couple the supply into the tap. the gate keeps 0.75 V of overdrive at 1.26 V, 3.0 V and -40 C, and the buffer's
+* input draws no current, so the on resistance only has to charge vtap
+xmnglo s10 sello vsel avss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmnghi s15 selhi vsel avss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmngbase vsel selbase vtap avss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmngtop iref seltop vtap avss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* supply filter, 3.2 pF gives about 0.7 us on the 0.9 V tap at ss and -40 C
-xcfilt avss vtap cap_cmim w=46u l=46u
+* supply filter at the string top, ahead of the switches
+* the top keeps its voltage on every range, so a range change recharges only vtap and the buffer input.
+* every tap sees the same single pole, 20 units times 5.6 pF. capacitors on the lower taps as well
+* gained under 0.5 dB and slowed the start-up, because the string current charges each of them
+xcftop avss iref cap_cmim w=61u l=61u
 
 * wire load estimates, metal1 at 0.09 fF/um over the routed length
-* vtap runs 100 um to the buffer, the select lines reach their latch and four gate devices, string joints are 10 um jumpers
+* vtap runs 100 um to the buffer, the select lines reach their latch and one switch gate, string joints are
+* 10 um jumpers, and iref runs 30 um more to its capacitor
 cwvtap vtap avss 9f
 cwvsel vsel avss 2f
-cwiref iref avss 5f
-cwsello sello avss 4f
-cwselhi selhi avss 4f
-cwselbase selbase avss 4f
-cwseltop seltop avss 4f
+cwiref iref avss 7.7f
+cwsello sello avss 3f
+cwselhi selhi avss 3f
+cwselbase selbase avss 3f
+cwseltop seltop avss 3f
 cws1 s1 avss 1f
 cws2 s2 avss 1f
 cws3 s3 avss 1f

@@ -18,7 +18,7 @@ where Q1 is one site of 36 npn13G2 and Q2 eight such sites, R0 is 2 rppd units a
 
    V_{REF} = 0.9475 \, n_{tap} \left( \frac{V_{BE}}{16.5} + \frac{V_T \ln 8}{2} \right) + V_{OS}
 
-so the resistor's own temperature coefficient cancels and VREF is a unit count times a bandgap voltage. The trim adds a signed current to the string current (Trim, below), and at code 0 it adds none. The range network selects the tap with two transmission gates behind a level shifter, the tap resistance and a 3.2 pF MIM capacitor filter the supply, and a unity-gain folded-cascode buffer with an NMOS source follower drives the ADC ladder.
+so the resistor's own temperature coefficient cancels and VREF is a unit count times a bandgap voltage. The trim adds a signed current to the string current (Trim, below), and at code 0 it adds none. The range network selects the tap with two stages of NMOS switches behind a level shifter, a 5.6 pF MIM capacitor at the string top filters the supply with the string's resistance, and a unity-gain folded-cascode buffer with an NMOS source follower drives the ADC ladder.
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -34,7 +34,7 @@ so the resistor's own temperature coefficient cancels and VREF is a unit count t
    * - trim
      - PMOS current-division ladder of 64 LSB on a filtered copy of vg, legs of 16 to 1 LSB steered into iref or avss, the 32 LSB leg mirrored out of iref for the sign, and a level shifter on every pin that powers up low
    * - rangenet
-     - 20 rppd units with taps at 10, 15 and 20 units, two stages of transmission gates, a level shifter from vdl to avdd for each range pin that powers up low, and the tap filter
+     - 20 rppd units with taps at 10, 15 and 20 units, two stages of NMOS switches, a level shifter from vdl to avdd for each range pin that powers up low, and the tap filter
    * - buffer
      - folded cascode with a PMOS pair, wide-swing PMOS cascode load and NMOS source follower, compensated at the follower gate to avss
 

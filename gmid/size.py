@@ -47,8 +47,9 @@ BUFFER_LOAD_RESISTANCE = 100e3
 BUFFER_SLEW = 0.5e6                  # V/s
 BUFFER_SIGMA = 0.6                   # mV, 0.1% of the 0.6 V range
 BUFFER_TAIL_CURRENT = 8e-6
-BUFFER_SINK_CURRENT = 6e-6
-BUFFER_LOAD_CURRENT = 2e-6
+# sinks at least the tail, so a slewing pair never drives a folding node up into its own triode region
+BUFFER_SINK_CURRENT = 8e-6
+BUFFER_LOAD_CURRENT = 4e-6
 BUFFER_FOLLOWER_CURRENT = 6e-6
 BUFFER_BIAS_CURRENT = 2e-6
 BUFFER_LEG_CURRENT = 1e-6
@@ -271,7 +272,8 @@ def buffer():
 
     sigma = refer([entry, sinks, loads], entry.gm)
     compensation = Capacitor("buffer", "xcc", entry.gm / (2 * math.pi * BUFFER_FU))
-    slew = BUFFER_TAIL_CURRENT / compensation.capacitance
+    # a folding node can give g2 no more than its sink's current
+    slew = min(BUFFER_TAIL_CURRENT, BUFFER_SINK_CURRENT) / compensation.capacitance
     pole = (follower.gm + 1 / BUFFER_LOAD_RESISTANCE) / (2 * math.pi * BUFFER_LOAD_CAPACITANCE)
     figures = {"input sigma": f"{sigma:.3f} mV (budget {BUFFER_SIGMA} mV)",
                "slew": f"{slew / 1e6:.2f} V/us (needs {BUFFER_SLEW / 1e6:.2f})",

@@ -7,13 +7,13 @@ Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller 
              |                         |     |                            |      |
    +---------+-----------+      +------+-----+-------+          +---------+------+---------+
    | bgcore              |  vg  | trim               |          | rangenet                 |
-   |  bandgap  erramp    |----->|  64 LSB ladder     |          |  15 rppd units,          |
-   |  va vb -> vamp      |      |  6 level shifters  |------+   |  taps 10 and 15          |
-   |                     |      +--------------------+      |   |  two transmission gates  |
+   |  bandgap  erramp    |----->|  64 LSB ladder     |          |  20 rppd units,          |
+   |  va vb -> vamp      |      |  6 level shifters  |------+   |  taps 10, 15 and 20      |
+   |                     |      +--------------------+      |   |  5.6 pF on top, switches |
    |                     |     iref (5 uA)    -32 to 31 LSB v   |  level shifter vdl->avdd |
    |                     |--------------------------------->+-->|                          |
    |                     |     ibias (2 uA)                     +------------+-------------+
-   +--+------+---+---+---+-----------+                                       | vtap (3.2 pF)
+   +--+------+---+---+---+-----------+                                       | vtap
   vamp|    vg|   va  vb  holdb       |                          +------------+---------------------+
       +------+   |   |   |           +------------------------->| buffer          out --+--> vref  |
    +-------------+---+---+--+                                   |  folded cascode, fb <-+          |
@@ -52,8 +52,8 @@ There is no enable. VREF is valid 30 us after avdd reaches 3.0 V.
 | bgcore | avdd avss vamp vg va vb iref ibias holdb | bandgap and erramp, the drawn core |
 | startup | avdd avss vg va vb holdb | pinched pull-up of 0.35 uA into a kick node that fourteen replicas of a Q1 unit pull down once the core HBTs conduct; while the kick is on it pulls vg down through a long NMOS, pulls vb below va and holds the amplifier's second stage off |
 | trim | avdd avss vdl vg iref trim0 trim1 trim2 trim3 trim4 trim5 | PMOS current-division ladder of 1.28/8 um units on vgt, a copy of vg through about 370 kOhm of narrow rppd with 4 pF to avdd, with legs of 32, 16, 8, 4, 2 and 1 LSB and a terminator of 1 LSB (about 0.46 uA in all, at every code). The legs of 16 to 1 LSB are cascoded and switched at their drains onto an output bus (bit high) or into avss (bit low), the 32 LSB leg feeds an NMOS diode whose copy is drawn from the bus while trim5 is high, the bus reaches iref through 370 kOhm with 1 pF to avss, and every pin has a level shifter of the range pin's kind that powers up low |
-| rangenet | avdd avss vdl range iref vtap | 15 rppd units with taps at 10 and 15 units, two hv transmission gates, an lv input inverter on vdl and an hv latch whose couplers set its power-up state, and a 3.2 pF filter capacitor at vtap |
-| buffer | avdd avss inp fb out ibias | folded cascode with a PMOS pair, wide-swing PMOS cascode load, NMOS source follower, compensation capacitor from the follower gate to avss |
+| rangenet | avdd avss vdl range range12 iref vtap | 20 rppd units with taps at 10, 15 and 20 units, a 5.6 pF MIM filter capacitor at the string top, two stages of least-size hv NMOS switches, and for each range pin an lv input inverter on vdl and an hv latch whose couplers set its power-up state |
+| buffer | avdd avss inp fb out ibias | folded cascode with a PMOS pair and folding sinks at the tail's current, wide-swing PMOS cascode load, NMOS source follower, compensation capacitor from the follower gate to avss |
 
 Every MOS device lies inside the hv model card's range: fingers of at most 10 um and series stacks of equal units of at most 10 um (a stack `X` is written `X_1` to `X_n`, `X_1` at the source end). The amplifier's pair, folding sinks, mirror loads, second stage and Miller capacitor, and the buffer's pair, folding sinks, loads, follower and compensation capacitor take the sizes that `make sizes` prints, and `tests/test_sizing.py` holds the netlists to them. The HBT sites and the core resistors are typed out by `circuits/bandgap_array.py` into `circuits/bandgap_array.spice`; every other netlist is hand-written. The schematics of startup, trim, rangenet and buffer carry an estimated wire load on every net (Metal1 at 0.09 fF/um over the expected route). The drawn core carries none in its schematic, because its extraction replaces them.
 
@@ -150,7 +150,7 @@ Each fault is a patch in `tests/faults/` that signoff applies to a copy of the p
 |---|---|---|
 | the via stack feeding the ne Q2 site left out of the layout script | `q2_via.patch` | LVS in `signoff/bgcore.toml` |
 | the buffer's inputs swapped, so its loop closes with positive feedback | `buffer_inputs.patch` | `buffer_loop_stability`: the buffer latches at a rail, and the loop bench reads its loop gain far below unity, which it reports as -180 degrees. At ss_3v0_m40c and tt_3v3_27c the latched chain's operating point is found only on the settling script's repeat with 10 TOhm on every node (design notes, Simulation) |
-| the 0.6 V transmission gate moved one unit up the string (11 of 20 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 11/20 against 0.495 to 0.505) |
+| the 0.6 V switch moved one unit up the string (11 of 20 units) | `range_tap.patch` | the `function` row (VREF about 10% high on the 0.6 V range), and in a second entry the model's fitted tap ratio of the 0.6 V range (`model_tap06`, 11/20 against 0.495 to 0.505) |
 | the steering switches of trim bits 0 and 1 swapped, so the 1 LSB leg follows trim1 and the 2 LSB leg trim0 | `trim_bits.patch` | `trim_step`: the code sweep steps by about +2, -1 and +2 LSB, and a step that is not positive fails the row |
 
 Sauref has no clocked logic. The range and trim pins drive transistor-level level shifters inside `rangenet` and `trim`, which the benches simulate as transistors, so there is no logic and no logic fault.
