@@ -62,7 +62,7 @@ meas tran square_top avg v(vreftop) from=12u to=22u
 let deviation_low = 1000*vecmax(abs(v(vreflow) - quiet_low))
 let deviation_high = 1000*vecmax(abs(v(vrefhigh) - quiet_high))
 let deviation_top = 1000*vecmax(abs(v(vreftop) - quiet_top))
-let worst = max(deviation_low, deviation_high)
+let worst = max(max(deviation_low, deviation_high), deviation_top)
 let shift_low = 1000*(square_low - quiet_low)
 let shift_high = 1000*(square_high - quiet_high)
 let shift_top = 1000*(square_top - quiet_top)

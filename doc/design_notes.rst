@@ -63,6 +63,26 @@ Supply coupling of the steering switches
 Glitch on the string top at a code change
    A leg switched onto the string top shares its node's charge with it, and iref dipped by 45 mV at each code change. That glitch reached the core's cascode bias (0.9 mV) and stopped most transient runs of the trim search on a time step in the Q2 array. The legs now meet on a bus that reaches the string top through 370 kOhm with 1 pF to avss, which cut the glitch to 1.8 mV.
 
+Third range
+-----------
+
+Figures are the 1.2 V range's least rejection from 1 Hz to 10 MHz at ff_3v6_85c and trim code -32, and range steps at ss_3v0_m40c, unless stated.
+
+Range step into 1.2 V
+   With the 3.2 pF filter at ``vtap``, a step from 0.6 V to 1.2 V took 5.86 us and from 0.9 V to 1.2 V 4.92 us against 5 us. The capacitor then sits on the string top, whose 20 units and the 5 uA string current recharge it over several microseconds. The filter now sits on the string top, ahead of the switches, where no tap changes its voltage on a range change, so a change recharges only ``vtap`` and the buffer's input. The worst step fell to 2.7 us.
+
+Filter on the string top with transmission gates
+   Moving the 3.2 pF to the top left the 1.2 V range at 39.0 dB, because its pole is 20 units times the capacitor wherever the capacitor sits, and the 0.6 V range fell to 43.6 dB near 1.3 MHz. With 3.2 pF on each tap the 1.2 V range read 41.9 dB. The on NMOS gates at avdd and the PMOS wells coupled the supply into taps that no longer had a capacitor of their own. The switches are now NMOS only and of least size (0.3/0.45 um), which still have 0.75 V of overdrive at 1.26 V and 3.0 V, and the rejection rose to 42.9 dB. A further 370 kOhm and 1 pF after the top switch gained only 0.7 dB, because its node picked up the switches' coupling, and it was left out.
+
+Start-up with capacitors on every tap
+   6.3 pF on the top and 3.2 pF on each lower tap gave 45.0 dB, but start-up at ss_3v0_m40c rose from 18.9 us to 24.7 us, because the string current charges every capacitor, and the ss_3v0_85c crossing (25.2 us before) would have passed 30 us. One 5.6 pF capacitor on the top gives 42.4 dB with start-up at 21.2 us, and 27.7 us at that crossing.
+
+Buffer slew into the folding node
+   With the filtered string and the first buffer, the step from 1.2 V to 0.6 V took 3.86 us and the output slewed at about 0.3 V/us. The folding sinks carried 6 uA against the 8 uA tail, so the folding node that took the whole tail in a slew rose to 1.7 V, the input device went into triode, and its gate charge pushed the tap up by 55 mV and then down. The sinks now carry 8 uA, the loads 4 uA and the PMOS cascodes are 32 um wide, and that step takes 1.8 us. A compensation capacitor sized for 1.5 MHz (7.05 pF) shortened the steps a little more but cost 3 to 5 dB of rejection near 1.6 MHz and 4 degrees of phase margin, so it stayed at 10.6 pF.
+
+Buffer headroom at 1.26 V
+   At ss_3v0_m40c with the input at 1.258 V (1.2 V range, code 31), the output PMOS cascode had -5 mV over its saturation voltage while the loads kept 0.22 V, because the 2/10 um bias diode left the loads about 0.47 V. A 3.5/10 um diode leaves the loads and the output cascode about 0.11 V each (5/10 um left the loads 39 mV), and ``buffer_headroom_12`` holds the least margin at 50 mV.
+
 Simulation
 ----------
 
