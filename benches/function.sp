@@ -8,7 +8,7 @@ vdlsrc dlsrc 0 pwl(0 0 1u {vdl})
 rdl dlsrc vdl 10
 vrange rangesrc 0 pwl(0 0 40u 0 40.001u {vdl})
 rrange rangesrc range 1k
-vrange12 range12src 0 pwl(0 0 80u 0 80.001u {vdl})
+vrange12 range12src 0 pwl(0 0 60u 0 60.001u {vdl})
 rrange12 range12src range12 1k
 
 * trim code, 0 unless a row sets it
@@ -24,13 +24,13 @@ cload vref 0 5p
 set num_threads=1
 save v(vref) i(vsup) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 * measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
-tran 20n 120u 0 100n
+tran 20n 80u 0 100n
 meas tran vref_low avg v(vref) from=36u to=40u
-meas tran vref_high avg v(vref) from=76u to=80u
-meas tran vref_top avg v(vref) from=116u to=120u
+meas tran vref_high avg v(vref) from=56u to=60u
+meas tran vref_top avg v(vref) from=76u to=80u
 meas tran supply_low avg i(vsup) from=36u to=40u
-meas tran supply_high avg i(vsup) from=76u to=80u
-meas tran supply_top avg i(vsup) from=116u to=120u
+meas tran supply_high avg i(vsup) from=56u to=60u
+meas tran supply_top avg i(vsup) from=76u to=80u
 meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=36u to=40u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)

@@ -46,13 +46,13 @@ save v(vref)
 
 * one reading at the end of each slot, printed in uV from the target so that its sign is the search's own.
 * trial is the offset-binary code, code + 32, so VREF rises with it, and code 0 is read at 30 us.
-* with sweep set every code is read, in gray order so that one pin changes a slot, 10 us for the jump from
-* code 0, 5 us after a change of trim0 or trim1, 6 us after trim2 or trim3 and 8 us after trim4 or trim5.
-* the output bus moves by the step's current times 370 kohm and settles with about 0.7 us, so those are
-* the times to settle within a few uV. otherwise a successive approximation keeps each bit whose trial
-* leaves VREF at or below the target, 8, 7, 6 and 5 us for the trials of 16, 8, 4 and 2 codes and 5 us
-* after, and then reads the code above the one kept if the last trial was kept, or the kept code itself
-* if not
+* with sweep set every code is read, in gray order so that one pin changes a slot, 19 us for the jump from
+* code 0, 10 us after a change of trim0 or trim1, 12 us after trim2 or trim3 and 16 us after trim4 or trim5.
+* a code change moves the string top, whose filter capacitor and 20 units settle with about 2 us at
+* ss_3v0_m40c, so those are the times to come within about 1% of an lsb. otherwise a successive
+* approximation keeps each bit whose trial leaves VREF at or below the target, 11, 9.5, 8, 6.5 and 5 us for
+* the trials of 16, 8, 4, 2 and 1 codes, and then reads, 7.5 us later, the code above the one kept if the
+* last trial was kept, or the kept code itself if not
 let target = 0.6
 let trial = 32
 let kept = 0
@@ -61,7 +61,7 @@ let weight = 32
 let last = 0
 let slot = 30e-6
 let done = 0
-let finish = 66e-6 + sweep*310e-6
+let finish = 78e-6 + sweep*643e-6
 stop when time > 30u
 * measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if the ramp stops on a time step
 tran 20n $&finish 0 100n
@@ -83,7 +83,7 @@ while done eq 0
     let bit5 = floor(last/32) - 2*floor(last/64)
     let trial = (bit0 + bit1 - 2*bit0*bit1) + 2*(bit1 + bit2 - 2*bit1*bit2) + 4*(bit2 + bit3 - 2*bit2*bit3)
     let trial = trial + 8*(bit3 + bit4 - 2*bit3*bit4) + 16*(bit4 + bit5 - 2*bit4*bit5) + 32*bit5
-    let span = 5e-6 + 1e-6*(floor(last/4)*4 eq last) + 2e-6*(floor(last/16)*16 eq last) + 2e-6*(last eq 0)
+    let span = 10e-6 + 2e-6*(floor(last/4)*4 eq last) + 4e-6*(floor(last/16)*16 eq last) + 3e-6*(last eq 0)
     let last = last + 1
   else
     if weight gt 0
@@ -93,7 +93,7 @@ while done eq 0
       end
       let weight = floor(weight/2)
       let trial = kept + weight
-      let span = 5e-6 + 3e-6*(weight eq 16) + 2e-6*(weight eq 8) + 1e-6*(weight eq 4)
+      let span = 5e-6 + 6e-6*(weight eq 16) + 4.5e-6*(weight eq 8) + 3e-6*(weight eq 4) + 1.5e-6*(weight eq 2) + 2.5e-6*(weight eq 0)
       if weight eq 0
         let trial = kept + accepted*(kept lt 63)
       end

@@ -7,7 +7,7 @@ vdlsrc dlsrc 0 pwl(0 0 1u {vdl})
 rdl dlsrc vdl 10
 vrange rangesrc 0 pwl(0 0 30u 0 30.001u {vdl})
 rrange rangesrc range 1k
-vrange12 range12src 0 pwl(0 0 45u 0 45.001u {vdl})
+vrange12 range12src 0 pwl(0 0 40u 0 40.001u {vdl})
 rrange12 range12src range12 1k
 
 xdut avdd 0 vdl range range12 0 0 0 0 0 0 vref sauref
@@ -20,10 +20,10 @@ cload vref 0 5p
 set num_threads=1
 save v(vref) @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids]
 * measure.ramp runs this at a 100 ns maximum step, and again at 20 ns if a die's ramp stops on a time step
-tran 20n 60u 0 100n
+tran 20n 50u 0 100n
 meas tran vref_low avg v(vref) from=27u to=30u
-meas tran vref_high avg v(vref) from=42u to=45u
-meas tran vref_top avg v(vref) from=57u to=60u
+meas tran vref_high avg v(vref) from=37u to=40u
+meas tran vref_top avg v(vref) from=47u to=50u
 meas tran core_low avg @n.xdut.xchain.xbuffer.xmbn_1.nsg13_hv_nmos[ids] from=27u to=30u
 let error_low = 100*(vref_low/0.6 - 1)
 let error_high = 100*(vref_high/0.9 - 1)

@@ -304,7 +304,7 @@ VREF under the 100 mV, 20 MHz supply square wave with 1 ns edges at tt_3v3_27c (
 
 .. image:: supply_glitch.png
 
-Output noise density at tt_3v3_27c on both ranges (noise bench, sparse solver):
+Output noise density at tt_3v3_27c on the 0.6 V and 0.9 V ranges (noise bench, sparse solver):
 
 .. image:: noise.png
 
@@ -313,7 +313,7 @@ Behavioural model
 
 ``model/sauref.va`` is a Verilog-A model of VREF against temperature, supply, range and trim code for OpenVAF, with ports ``avdd avss range range12 trim0 trim1 trim2 trim3 trim4 trim5 vref``, meant for long supply-noise records that the transistors cannot run. ``make model`` compiles it to ``build/model/sauref.osdi``. Its equations, the bench behind each parameter and its agreement at each corner are given in the model's own reference (``doc/model.rst``).
 
-The model holds the Banba current with VBE(T) in its usual bandgap form, the mirror ratio, the tap ratio of each range, the buffer's offset and output resistance, and the supply transfer. That transfer is flat at the DC rejection up to the error amplifier's first pole, rises where the loop gain falls, and falls again above the tap filter's corner. Its parameters are fitted at each corner by the ``model`` bench from simulations of the blocks at that corner, and are never typed in. The same bench compares the model with the transistors over -40 C to 85 C on both ranges (the model row of the characteristics above, at most 1.5 mV) and compares the supply rejection at DC and a decade above the first pole (``model_psrr_gap``, at most 3 dB).
+The model holds the Banba current with VBE(T) in its usual bandgap form, the mirror ratio, the tap ratio of each range, the buffer's offset and output resistance, and the supply transfer. That transfer is flat at the DC rejection up to the error amplifier's first pole, rises where the loop gain falls, and falls again above the tap filter's corner. Its parameters are fitted at each corner by the ``model`` bench from simulations of the blocks at that corner, and are never typed in. The same bench compares the model with the transistors over -40 C to 85 C on every range at code 0 and on the 1.2 V range at codes -32 and 31 (the model rows of the characteristics above, at most 1.5 mV) and compares the supply rejection at DC and a decade above the first pole (``model_psrr_gap``, at most 3 dB).
 
 A 10 ms record of Gaussian supply noise, 10 mV rms and flat up to 1 MHz (seed 1, a seeded PWL source), run on the model alone with the 100 kOhm and 5 pF load by ``make noise-record`` at commit 89bf741 on 2026-12-26, with the parameters fitted at tt_3v3_27c, gives the deviation of VREF below. It comes from the model only.
 
@@ -348,7 +348,7 @@ Range pin
    The range pin is a static CMOS input in the vdl domain, read by an sg13_lv inverter on vdl and a level-shifting latch on avdd. VREF settles to 0.5% within 4.1 us of a range edge in either direction at every corner (2.8 us at ff_3v6_85c, 3.4 us at tt_3v3_27c and 4.1 us at ss_3v0_m40c in the CI run of 2d2d67e). The pin has no clock, and a change may come at any time after start-up.
 
 Production trim
-   The code is found once for every die at 27 C and 3.3 V on the 0.6 V range (range pin low). Power the IP up and wait at least 27 us before the first reading. After a change of code, the trim's output bus settles with a time constant of about 0.7 us, so allow 5 us after a change of one or two codes and 8 us after a change of 16 or more before reading. A successive approximation on the offset-binary code (code + 32, so VREF rises with it) keeps each bit whose trial leaves VREF at or below 0.6 V, which gives the highest code at or below 0.6 V in six readings. A seventh reading of the code above it lets the tester pick the nearer of the two codes around 0.6 V. A sweep of every code finds the same code and gives the step and span, and it settles fastest in Gray order, where one pin changes at a time. Store the six bits in non-volatile memory and drive trim0 to trim5 from the SoC's logic domain on vdl. The pins power up low, so an undriven trim gives code 0, the untrimmed value. Because the trim scales the string current, the code found on the 0.6 V range serves the 0.9 V and 1.2 V ranges as well.
+   The code is found once for every die at 27 C and 3.3 V on the 0.6 V range (range pin low). Power the IP up and wait at least 27 us before the first reading. After a change of code, VREF follows the string current through the filter capacitor on the string top, with a time constant of about 2 us at ss_3v0_m40c, so allow 10 us after a change of one or two codes and 16 us after a change of 16 or more before reading. A successive approximation on the offset-binary code (code + 32, so VREF rises with it) keeps each bit whose trial leaves VREF at or below 0.6 V, which gives the highest code at or below 0.6 V in six readings. A seventh reading of the code above it lets the tester pick the nearer of the two codes around 0.6 V. A sweep of every code finds the same code and gives the step and span, and it settles fastest in Gray order, where one pin changes at a time. Store the six bits in non-volatile memory and drive trim0 to trim5 from the SoC's logic domain on vdl. The pins power up low, so an undriven trim gives code 0, the untrimmed value. Because the trim scales the string current, the code found on the 0.6 V range serves the 0.9 V and 1.2 V ranges as well.
 
 Logic supply absent or late
    With vdl absent, the latch's coupling capacitors and its hold device set it on the 0.6 V tap while avdd rises, and the trim pins' latches are built the same way to set code 0. On a 1 ms avdd ramp, with vdl absent and with vdl arriving 1 ms after avdd, VREF came up on the 0.6 V range within -0.28% to +0.67% of 0.6 V at all fifteen crossings of the specified ranges (Crossings, power-up results, ``make crossings`` at commit 7e9f487, extracted core with the other blocks as schematic). When vdl arrives with the range pin low, the range stays at 0.6 V. Range high is obeyed only once vdl is up.

@@ -157,7 +157,7 @@ Sauref has no clocked logic. The range and trim pins drive transistor-level leve
 
 ## Datasheet
 
-The reference manual of the IP is `doc/datasheet.rst`: the design, pins, the trim and its code, electrical characteristics (generated from the run above by `doc/characteristics.py`, and from `make datasheet` for noise, line and load regulation and area), the curves, the behavioural model and application notes, among them the production trim. Its curves are drawn by `make plots` (`doc/plots.py`). VREF against temperature on the 0.6 V range at each corner (drift bench, extracted core):
+The reference manual of the IP is `doc/datasheet.rst`: the design, pins, the trim and its code, electrical characteristics (generated from the run above by `doc/characteristics.py`, and from `make datasheet` for noise, line and load regulation and area), the curves, the behavioural model and application notes, among them the production trim. Its curves are drawn by `make plots` (`doc/plots.py`). VREF against temperature on each range at each corner, as its error from the nominal value (drift bench, extracted core):
 
 ![VREF against temperature](doc/vref_temperature.png)
 
@@ -171,7 +171,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 
 | Command | What it does |
 |---|---|
-| `make run` | the main job: the whole chain at tt, 3.3 V, 27 C and trim code 0 from a supply ramp, printing VREF on both ranges (`vref06_v`, `vref09_v`) and the supply current (`idd_ua`) |
+| `make run` | the main job: the whole chain at tt, 3.3 V, 27 C and trim code 0 from a supply ramp, printing VREF on each range (`vref06_v`, `vref09_v`, `vref12_v`) and the supply current (`idd_ua`, and `range12_idd_ua` on 1.2 V) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
 `signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record (`CROSSINGS_JOBS=N` runs N simulations at a time, 2 by default), `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 16.0 minutes and 101 CPU-minutes on 8 cores.
