@@ -80,6 +80,9 @@ Start-up with capacitors on every tap
 Buffer slew into the folding node
    With the filtered string and the first buffer, the step from 1.2 V to 0.6 V took 3.86 us and the output slewed at about 0.3 V/us. The folding sinks carried 6 uA against the 8 uA tail, so the folding node that took the whole tail in a slew rose to 1.7 V, the input device went into triode, and its gate charge pushed the tap up by 55 mV and then down. The sinks now carry 8 uA, the loads 4 uA and the PMOS cascodes are 32 um wide, and that step takes 1.8 us. A compensation capacitor sized for 1.5 MHz (7.05 pF) shortened the steps a little more but cost 3 to 5 dB of rejection near 1.6 MHz and 4 degrees of phase margin, so it stayed at 10.6 pF.
 
+Trim search behind the string filter
+   With 5.6 pF on the string top, the trim search's readings came before VREF had settled, because a code change now reaches VREF with the string top's time constant, about 2 us at ss_3v0_m40c against 0.7 us before. The nominal sweep read steps of 0.024% to 0.260% at ss_3v0_m40c, alternating about the true 0.14%, and one sample's trimmed error read -0.103%. The same pole filters the supply ripple on iref and the trim's current, so it cannot be shortened without losing the band's rejection. The search now waits 10 us after a change of trim0 or trim1, 12 us after trim2 or trim3 and 16 us after trim4 or trim5, and 11 to 5 us after the successive-approximation trials, and the steps read 0.133% to 0.147%.
+
 Buffer headroom at 1.26 V
    At ss_3v0_m40c with the input at 1.258 V (1.2 V range, code 31), the output PMOS cascode had -5 mV over its saturation voltage while the loads kept 0.22 V, because the 2/10 um bias diode left the loads about 0.47 V. A 3.5/10 um diode leaves the loads and the output cascode about 0.11 V each (5/10 um left the loads 39 mV), and ``buffer_headroom_12`` holds the least margin at 50 mV.
 
