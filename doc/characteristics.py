@@ -29,7 +29,7 @@ TABLE = [
     ("drift_06", "temperature drift, box method", "0.6 V range, -40 C to 85 C"),
     ("psrr_dc", "DC supply rejection, worst range", "avdd within 50 mV of the corner's supply"),
     ("psrr_band", "least supply rejection, 1 Hz to 10 MHz", "worst range, 100 kOhm and 5 pF"),
-    ("supply_glitch", "VREF peak under a supply square wave", "100 mV, 20 MHz, 1 ns edges, worse of 0.6 V and 0.9 V"),
+    ("supply_glitch", "VREF peak under a supply square wave", "100 mV, 20 MHz, 1 ns edges, worst range"),
     ("supply_glitch_12", "VREF peak under a supply square wave", "100 mV, 20 MHz, 1 ns edges, 1.2 V range"),
     ("startup", "start-up time to 1%", "1 us avdd ramp, worse of 0.6 V and 0.9 V"),
     ("startup_12", "start-up time to 1%", "1 us avdd ramp, 1.2 V range"),

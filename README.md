@@ -21,7 +21,7 @@ Sauref is a buffered sub-1 V bandgap reference for the ADC of a microcontroller 
    +------------------------+                                   +----------------------------------+
 ```
 
-The Banba core forces its two branch nodes to the same voltage, so each branch carries dVBE/R0 plus VBE/R1. A cascoded PMOS leg copies 0.9475 of that current into a string of the same rppd unit, and VREF is a resistor ratio times a bandgap voltage. The trim adds -32 to 31 LSB of about 0.14% each to that current, from a ladder on a filtered copy of `vg`, and adds nothing at code 0. The range network picks the 0.6 V, 0.9 V or 1.2 V tap, the tap resistance and a MIM capacitor filter the supply noise, and the unity-gain buffer drives the ADC ladder. Both loops are closed at the top level (`vamp` to `vg`, `out` to `fb`) in `circuits/sauref.spice`, so the loop benches can break them there.
+The Banba core forces its two branch nodes to the same voltage, so each branch carries dVBE/R0 plus VBE/R1. A cascoded PMOS leg copies 0.9475 of that current into a string of the same rppd unit, and VREF is a resistor ratio times a bandgap voltage. The trim adds -32 to 31 LSB of about 0.14% each to that current, from a ladder on a filtered copy of `vg`, and adds nothing at code 0. The range network picks the 0.6 V, 0.9 V or 1.2 V tap, a MIM capacitor on the string top filters the supply noise with the string's resistance, and the unity-gain buffer drives the ADC ladder. Both loops are closed at the top level (`vamp` to `vg`, `out` to `fb`) in `circuits/sauref.spice`, so the loop benches can break them there.
 
 ## Pins
 
