@@ -5,7 +5,7 @@ The locked corners pair slow transistors with slow passives at the low supply an
 
 Every bench except the trim bench holds the trim pins at code 0, the untrimmed design value, unless a row below sets another code. The trim bench runs at every crossing. It reads VREF on the 0.6 V range at 27 C and 3.3 V at every code from -32 to 31, which gives the least and greatest step between consecutive codes and VREF at both ends of the code against code 0. It then keeps the code whose reading is nearest 0.6 V and runs the drift deck at that code from -40 C to 85 C at the crossing's own supply. The startup bench also runs at trimcode -32 and 31 at each of its crossings. At either end of the code the trim moves VREF away from its design value on purpose, so an error from 0.6 V or 0.9 V read there (``startup.final_error_pct``) contains that shift.
 
-The figures below come from the extracted netlist of bgcore and from the schematics of startup, trim, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit 7e9f487, in 13.4 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup trim -j 6 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
+The figures below come from the extracted netlist of bgcore and from the schematics of startup, trim, rangenet and buffer. The cells, benches and solver options (``method=gear reltol=1e-4 klu``) are those of the sign-off configuration, which is checked before the run. This file was written by ``make crossings`` on 2026-12-26, on commit c5812e8, in 42.5 minutes. That target runs ``signoff sim crossings/crossings.toml startup drift buffer_loop range_step powerup trim -j 3 --samples 0 --out build/crossings`` and then writes this file, so it must not be edited by hand. ``signoff sim`` exited with code 0.
 
 Bounds were missed in 12 runs, listed with their figures under Open items: startup_final at ss_3v0_m40c trimcode=-32, ss_3v0_m40c trimcode=31, ff_3v0_85c trimcode=-32, ff_3v0_85c trimcode=31, ss_3v0_85c trimcode=31, ss_bcs_3v0_m40c trimcode=-32, ss_bcs_3v0_m40c trimcode=31, ff_wcs_3v6_85c trimcode=31, ff_3v0_m40c trimcode=-32, ff_3v0_m40c trimcode=31, ff_3v6_m40c trimcode=-32 and ff_3v6_m40c trimcode=31.
 
@@ -178,6 +178,11 @@ Every row of the sign-off configuration on a figure of these benches is held at 
      - at most 4 %
      - project row
      - the nominal die rather than 30 mismatch samples and every crossing of its bench rather than ss_3v0_m40c
+   * - startup_12
+     - ``startup.range12_settle_us``
+     - at most 30 us
+     - project row
+     - as signed off
    * - drift_06
      - ``drift.box_ppm``
      - at most 60 ppm/C
@@ -207,6 +212,11 @@ Every row of the sign-off configuration on a figure of these benches is held at 
      - ``range_step.settle_us``
      - at most 5 us
      - locked limit
+     - as signed off
+   * - range_step_12
+     - ``range_step.range12_settle_us``
+     - at most 5 us
+     - project row
      - as signed off
    * - powerup_absent
      - ``powerup.absent_error_pct``
@@ -276,174 +286,196 @@ Start-up
      - overshoot (%)
      - 0.6 V settle (us)
      - 0.9 V settle (us)
+     - range12_settle_us
      - Status
    * - ss_3v0_m40c
      - 0
-     - 18.73
-     - 0.4072
-     - 2.416e-05
-     - 18.33
-     - 18.73
+     - 21.18
+     - 0.407
+     - 0.0001573
+     - 21.18
+     - 21.18
+     - 21.18
      - met
    * - ss_3v0_m40c
      - -32
-     - 20.91
-     - 4.152
-     - 2.384
-     - 20.71
-     - 20.91
+     - 17.05
+     - 4.158
+     - 0.9926
+     - 17.05
+     - 17.05
+     - 16.95
      - missed: startup_final
    * - ss_3v0_m40c
      - 31
-     - 18.88
+     - 21.31
      - 4.836
-     - 2.593e-05
-     - 18.48
-     - 18.88
+     - 0.0001786
+     - 21.31
+     - 21.21
+     - 21.21
      - missed: startup_final
    * - ff_3v0_85c
      - 0
-     - 19.35
-     - 0.2799
-     - 4.789e-06
-     - 19.15
-     - 19.35
-     - met
-   * - ff_3v0_85c
-     - -32
-     - 18.35
-     - 4.69
-     - 0.005254
-     - 18.05
-     - 18.35
-     - missed: startup_final
-   * - ff_3v0_85c
-     - 31
-     - 19.41
-     - 4.002
-     - 5.177e-06
-     - 19.21
-     - 19.41
-     - missed: startup_final
-   * - ss_3v0_85c
-     - 0
-     - 25.23
-     - 0.6412
-     - 0.0004648
-     - 24.73
-     - 25.23
-     - met
-   * - ss_3v0_85c
-     - -32
-     - 22.73
-     - 3.803
-     - 0.2038
-     - 22.23
-     - 22.73
-     - met
-   * - ss_3v0_85c
-     - 31
-     - 25.27
-     - 4.959
-     - 0.0004804
-     - 24.87
-     - 25.27
-     - missed: startup_final
-   * - ss_bcs_3v0_m40c
-     - 0
-     - 15.11
-     - 0.2237
-     - 4.584e-06
-     - 14.86
-     - 15.11
-     - met
-   * - ss_bcs_3v0_m40c
-     - -32
-     - 15.23
-     - 4.75
-     - 1.327
-     - 15.23
-     - 15.23
-     - missed: startup_final
-   * - ss_bcs_3v0_m40c
-     - 31
-     - 15.19
-     - 4.175
-     - 4.887e-06
-     - 14.89
-     - 15.19
-     - missed: startup_final
-   * - ff_wcs_3v6_85c
-     - 0
-     - 21.38
-     - 0.6712
-     - 7.784e-05
      - 20.98
-     - 21.38
+     - 0.2805
+     - 1.163e-05
+     - 20.98
+     - 20.98
+     - 20.98
+     - met
+   * - ff_3v0_85c
+     - -32
+     - 20.12
+     - 4.694
+     - 0.0002055
+     - 20.12
+     - 20.12
+     - 20.12
+     - missed: startup_final
+   * - ff_3v0_85c
+     - 31
+     - 21.05
+     - 4.002
+     - 1.492e-05
+     - 21.05
+     - 21.05
+     - 21.05
+     - missed: startup_final
+   * - ss_3v0_85c
+     - 0
+     - 27.66
+     - 0.6347
+     - 0.002848
+     - 27.66
+     - 27.66
+     - 27.66
+     - met
+   * - ss_3v0_85c
+     - -32
+     - 25.59
+     - 3.808
+     - 0.003031
+     - 25.59
+     - 25.49
+     - 25.49
+     - met
+   * - ss_3v0_85c
+     - 31
+     - 27.78
+     - 4.952
+     - 0.003012
+     - 27.78
+     - 27.78
+     - 27.78
+     - missed: startup_final
+   * - ss_bcs_3v0_m40c
+     - 0
+     - 16.59
+     - 0.2242
+     - 1.101e-06
+     - 16.59
+     - 16.59
+     - 16.59
+     - met
+   * - ss_bcs_3v0_m40c
+     - -32
+     - 13.99
+     - 4.757
+     - 0.3636
+     - 13.99
+     - 13.99
+     - 13.99
+     - missed: startup_final
+   * - ss_bcs_3v0_m40c
+     - 31
+     - 16.68
+     - 4.175
+     - 3.706e-05
+     - 16.68
+     - 16.68
+     - 16.68
+     - missed: startup_final
+   * - ff_wcs_3v6_85c
+     - 0
+     - 23.87
+     - 0.6708
+     - 0.0005347
+     - 23.87
+     - 23.87
+     - 23.77
      - met
    * - ff_wcs_3v6_85c
      - -32
-     - 19.14
-     - 3.78
-     - 0.03025
-     - 18.64
-     - 19.14
+     - 22.08
+     - 3.785
+     - 3.357e-05
+     - 22.08
+     - 21.98
+     - 21.98
      - met
    * - ff_wcs_3v6_85c
      - 31
-     - 21.48
-     - 4.99
-     - 8.101e-05
-     - 21.09
-     - 21.48
+     - 23.98
+     - 4.989
+     - 0.0005712
+     - 23.98
+     - 23.98
+     - 23.88
      - missed: startup_final
    * - ff_3v0_m40c
      - 0
-     - 14
-     - 0.2198
-     - 3.548e-06
-     - 13.8
-     - 14
+     - 15.59
+     - 0.2202
+     - 5.619e-06
+     - 15.59
+     - 15.59
+     - 15.59
      - met
    * - ff_3v0_m40c
      - -32
-     - 11.59
-     - 4.754
-     - 0.8506
-     - 11.29
-     - 11.59
+     - 13.25
+     - 4.761
+     - 0.08874
+     - 13.25
+     - 13.25
+     - 13.23
      - missed: startup_final
    * - ff_3v0_m40c
      - 31
-     - 14.09
+     - 15.71
      - 4.184
-     - 3.724e-06
-     - 13.89
-     - 14.09
+     - 5.566e-06
+     - 15.71
+     - 15.69
+     - 15.69
      - missed: startup_final
    * - ff_3v6_m40c
      - 0
-     - 12.53
-     - 0.2131
-     - -2.094e-06
-     - 12.33
-     - 12.53
+     - 14.16
+     - 0.2133
+     - 1.728e-05
+     - 14.16
+     - 14.16
+     - 14.16
      - met
    * - ff_3v6_m40c
      - -32
-     - 12.83
-     - 4.747
-     - 1.451
-     - 12.83
-     - 12.83
+     - 11.59
+     - 4.753
+     - 0.3688
+     - 11.59
+     - 11.57
+     - 11.55
      - missed: startup_final
    * - ff_3v6_m40c
      - 31
-     - 12.64
-     - 4.189
-     - 3.488e-06
-     - 12.35
-     - 12.64
+     - 14.23
+     - 4.19
+     - -4.019e-06
+     - 14.23
+     - 14.23
+     - 14.23
      - missed: startup_final
 
 Drift
@@ -459,20 +491,20 @@ Drift
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 19.3
-     - 0.6024
+     - 19.31
+     - 0.6025
      - 0.6038
      - 4.824
      - met
    * - ff_3v0_85c
-     - 10.07
+     - 10.09
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ss_3v0_85c
-     - 19.3
-     - 0.6024
+     - 19.31
+     - 0.6025
      - 0.6038
      - 4.824
      - met
@@ -483,19 +515,19 @@ Drift
      - 5.839
      - met
    * - ff_wcs_3v6_85c
-     - 19.79
+     - 19.77
      - 0.6026
      - 0.604
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 10.07
+     - 10.09
      - 0.5987
      - 0.5983
      - 5.84
      - met
    * - ff_3v6_m40c
-     - 9.843
+     - 9.876
      - 0.5987
      - 0.5984
      - 5.84
@@ -512,31 +544,31 @@ Buffer loop
      - core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 77
+     - 69.45
      - 4.921
      - met
    * - ff_3v0_85c
-     - 74.74
+     - 68.18
      - 5.84
      - met
    * - ss_3v0_85c
-     - 78.4
+     - 73.41
      - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 73.4
+     - 64.46
      - 5.974
      - met
    * - ff_wcs_3v6_85c
-     - 78.1
+     - 72.9
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 73.04
+     - 63.41
      - 5.975
      - met
    * - ff_3v6_m40c
-     - 73.01
+     - 63.55
      - 5.975
      - met
 
@@ -552,111 +584,127 @@ Range step
      - down (us)
      - VREF high (V)
      - VREF low (V)
+     - range12_settle_us
      - Status
    * - ss_3v0_m40c
-     - 4.055
-     - 4.055
-     - 3.152
+     - 1.081
+     - 1.019
+     - 1.081
      - 0.9037
      - 0.6025
+     - 2.699
      - met
    * - ff_3v0_85c
-     - 2.816
-     - 2.816
-     - 2.215
+     - 0.8468
+     - 0.803
+     - 0.8468
      - 0.8975
      - 0.5983
+     - 2.296
      - met
    * - ss_3v0_85c
-     - 4.244
-     - 4.244
-     - 3.331
+     - 1.43
+     - 1.383
+     - 1.43
      - 0.9058
      - 0.6039
+     - 2.789
      - met
    * - ss_bcs_3v0_m40c
-     - 2.73
-     - 2.73
-     - 2.121
+     - 0.6929
+     - 0.6648
+     - 0.6929
      - 0.898
      - 0.5987
+     - 2.093
      - met
    * - ff_wcs_3v6_85c
-     - 4.2
-     - 4.2
-     - 3.302
+     - 1.362
+     - 1.272
+     - 1.362
      - 0.9061
      - 0.604
+     - 2.852
      - met
    * - ff_3v0_m40c
-     - 2.713
-     - 2.713
-     - 2.11
+     - 0.8809
+     - 0.8669
+     - 0.8809
      - 0.8981
      - 0.5987
+     - 2.095
      - met
    * - ff_3v6_m40c
-     - 2.713
-     - 2.713
-     - 2.105
+     - 0.8797
+     - 0.8355
+     - 0.8797
      - 0.8981
      - 0.5988
+     - 2.086
      - met
    * - sf_3v0_m40c
-     - 3.346
-     - 3.346
-     - 2.6
+     - 0.8606
+     - 0.8173
+     - 0.8606
      - 0.9002
      - 0.6001
+     - 2.422
      - met
    * - sf_3v0_85c
-     - 3.489
-     - 3.489
-     - 2.734
+     - 1.11
+     - 1.036
+     - 1.11
      - 0.9007
      - 0.6005
+     - 2.64
      - met
    * - fs_3v0_m40c
-     - 3.355
-     - 3.355
-     - 2.603
+     - 0.8642
+     - 0.8138
+     - 0.8642
      - 0.9002
      - 0.6001
+     - 2.39
      - met
    * - fs_3v0_85c
-     - 3.492
-     - 3.492
-     - 2.747
+     - 1.133
+     - 1.053
+     - 1.133
      - 0.9006
      - 0.6004
+     - 2.583
      - met
    * - sf_3v6_m40c
-     - 3.348
-     - 3.348
-     - 2.595
+     - 0.8518
+     - 0.8126
+     - 0.8518
      - 0.9003
      - 0.6002
+     - 2.412
      - met
    * - sf_3v6_85c
-     - 3.483
-     - 3.483
-     - 2.731
+     - 1.114
+     - 1.037
+     - 1.114
      - 0.9008
      - 0.6005
+     - 2.619
      - met
    * - fs_3v6_m40c
-     - 3.344
-     - 3.344
-     - 2.598
+     - 0.8538
+     - 0.8209
+     - 0.8538
      - 0.9003
      - 0.6002
+     - 2.37
      - met
    * - fs_3v6_85c
-     - 3.488
-     - 3.488
-     - 2.742
+     - 1.129
+     - 1.054
+     - 1.129
      - 0.9008
      - 0.6005
+     - 2.565
      - met
 
 Power-up
@@ -673,108 +721,108 @@ Power-up
      - 0.6 V, vdl late
      - Status
    * - ss_3v0_m40c
-     - 0.4119
+     - 0.4121
      - 1
      - 0
-     - 0.4119
+     - 0.4121
      - 1
      - met
    * - ff_3v0_85c
-     - -0.2765
+     - -0.2763
      - 1
      - 0
-     - -0.2765
+     - -0.2763
      - 1
      - met
    * - ss_3v0_85c
-     - 0.6453
+     - 0.6455
      - 1
      - 0
-     - 0.6453
+     - 0.6455
      - 1
      - met
    * - ss_bcs_3v0_m40c
-     - -0.2195
+     - -0.2194
      - 1
      - 0
-     - -0.2195
+     - -0.2194
      - 1
      - met
    * - ff_wcs_3v6_85c
-     - 0.6745
+     - 0.6754
      - 1
      - 0
-     - 0.6745
+     - 0.6754
      - 1
      - met
    * - ff_3v0_m40c
-     - -0.2154
+     - -0.2152
      - 1
      - 0
-     - -0.2154
+     - -0.2152
      - 1
      - met
    * - ff_3v6_m40c
-     - -0.2083
+     - -0.2072
      - 1
      - 0
-     - -0.2083
+     - -0.2072
      - 1
      - met
    * - sf_3v0_m40c
-     - 0.02378
+     - 0.024
      - 1
      - 0
-     - 0.02378
+     - 0.024
      - 1
      - met
    * - sf_3v0_85c
-     - 0.07423
+     - 0.07445
      - 1
      - 0
-     - 0.07423
+     - 0.07445
      - 1
      - met
    * - fs_3v0_m40c
-     - 0.02148
+     - 0.02172
      - 1
      - 0
-     - 0.02148
+     - 0.02172
      - 1
      - met
    * - fs_3v0_85c
-     - 0.0712
+     - 0.07142
      - 1
      - 0
-     - 0.0712
+     - 0.07142
      - 1
      - met
    * - sf_3v6_m40c
-     - 0.03355
+     - 0.03455
      - 1
      - 0
-     - 0.03355
+     - 0.03455
      - 1
      - met
    * - sf_3v6_85c
-     - 0.08975
+     - 0.09053
      - 1
      - 0
-     - 0.08975
+     - 0.09053
      - 1
      - met
    * - fs_3v6_m40c
-     - 0.03028
+     - 0.03123
      - 1
      - 0
-     - 0.03028
+     - 0.03123
      - 1
      - met
    * - fs_3v6_85c
-     - 0.08572
+     - 0.08653
      - 1
      - 0
-     - 0.08572
+     - 0.08653
      - 1
      - met
 
@@ -797,182 +845,182 @@ Trim
      - least core current (uA)
      - Status
    * - ss_3v0_m40c
-     - 0.1337
-     - 0.146
+     - 0.1326
+     - 0.1471
      - -4.472
-     - 4.332
+     - 4.331
      - -5
-     - 0.6361
-     - -0.06488
-     - -0.2973
-     - 4.332
+     - 0.6371
+     - -0.06919
+     - -0.303
+     - 4.331
      - 4.824
      - met
    * - ff_3v0_85c
-     - 0.1331
-     - 0.1414
-     - -4.471
+     - 0.1353
+     - 0.1408
+     - -4.475
      - 4.339
      - 1
-     - -0.1567
-     - -0.01622
-     - -0.1422
+     - -0.1561
+     - -0.01554
+     - -0.142
      - 4.339
      - 5.84
      - met
    * - ss_3v0_85c
-     - 0.1337
-     - 0.146
+     - 0.1326
+     - 0.1471
      - -4.472
-     - 4.332
+     - 4.331
      - -5
-     - 0.6361
-     - -0.06488
-     - -0.2973
-     - 4.332
+     - 0.6371
+     - -0.06919
+     - -0.303
+     - 4.331
      - 4.824
      - met
    * - ss_bcs_3v0_m40c
-     - 0.1307
-     - 0.1415
-     - -4.466
+     - 0.1351
+     - 0.1408
+     - -4.47
      - 4.336
      - 1
-     - -0.1616
-     - -0.0212
-     - -0.1462
+     - -0.1612
+     - -0.02067
+     - -0.146
      - 4.336
      - 5.839
      - met
    * - ff_wcs_3v6_85c
-     - 0.1345
-     - 0.1454
+     - 0.1331
+     - 0.1468
      - -4.477
-     - 4.336
+     - 4.334
      - -5
-     - 0.6441
-     - -0.05882
-     - -0.2797
-     - 4.336
+     - 0.6454
+     - -0.06349
+     - -0.2842
+     - 4.334
      - 4.826
      - met
    * - ff_3v0_m40c
-     - 0.1331
-     - 0.1414
-     - -4.471
+     - 0.1353
+     - 0.1408
+     - -4.475
      - 4.339
      - 1
-     - -0.1567
-     - -0.01622
-     - -0.1422
+     - -0.1561
+     - -0.01554
+     - -0.142
      - 4.339
      - 5.84
      - met
    * - ff_3v6_m40c
-     - 0.1332
-     - 0.1412
-     - -4.471
+     - 0.1355
+     - 0.1408
+     - -4.475
      - 4.339
      - 1
-     - -0.1567
-     - -0.01622
-     - -0.1302
+     - -0.1561
+     - -0.01554
+     - -0.1295
      - 4.339
      - 5.84
      - met
    * - sf_3v0_m40c
-     - 0.1328
-     - 0.1422
-     - -4.472
-     - 4.338
+     - 0.1356
+     - 0.142
+     - -4.474
+     - 4.337
      - -1
-     - 0.1451
-     - 0.01205
-     - -0.1132
-     - 4.338
+     - 0.1458
+     - 0.007983
+     - -0.1185
+     - 4.337
      - 5.276
      - met
    * - sf_3v0_85c
-     - 0.1328
-     - 0.1422
-     - -4.472
-     - 4.338
+     - 0.1356
+     - 0.142
+     - -4.474
+     - 4.337
      - -1
-     - 0.1451
-     - 0.01205
-     - -0.1132
-     - 4.338
+     - 0.1458
+     - 0.007983
+     - -0.1185
+     - 4.337
      - 5.276
      - met
    * - fs_3v0_m40c
-     - 0.1337
-     - 0.1421
-     - -4.471
+     - 0.1355
+     - 0.142
+     - -4.474
      - 4.336
      - -1
-     - 0.1421
-     - 0.008202
-     - -0.1165
+     - 0.1429
+     - 0.004065
+     - -0.122
      - 4.336
      - 5.275
      - met
    * - fs_3v0_85c
-     - 0.1337
-     - 0.1421
-     - -4.471
+     - 0.1355
+     - 0.142
+     - -4.474
      - 4.336
      - -1
-     - 0.1421
-     - 0.008202
-     - -0.1165
+     - 0.1429
+     - 0.004065
+     - -0.122
      - 4.336
      - 5.275
      - met
    * - sf_3v6_m40c
-     - 0.1328
-     - 0.1422
-     - -4.472
-     - 4.338
+     - 0.1356
+     - 0.142
+     - -4.474
+     - 4.337
      - -1
-     - 0.1451
-     - 0.01205
-     - -0.104
-     - 4.338
+     - 0.1458
+     - 0.007983
+     - -0.1087
+     - 4.337
      - 5.276
      - met
    * - sf_3v6_85c
-     - 0.1328
-     - 0.1422
-     - -4.472
-     - 4.338
+     - 0.1356
+     - 0.142
+     - -4.474
+     - 4.337
      - -1
-     - 0.1451
-     - 0.01205
-     - -0.104
-     - 4.338
+     - 0.1458
+     - 0.007983
+     - -0.1087
+     - 4.337
      - 5.276
      - met
    * - fs_3v6_m40c
-     - 0.1337
-     - 0.1421
-     - -4.471
+     - 0.1355
+     - 0.142
+     - -4.474
      - 4.336
      - -1
-     - 0.1421
-     - 0.008202
-     - -0.1085
+     - 0.1429
+     - 0.004065
+     - -0.1132
      - 4.336
      - 5.276
      - met
    * - fs_3v6_85c
-     - 0.1337
-     - 0.1421
-     - -4.471
+     - 0.1355
+     - 0.142
+     - -4.474
      - 4.336
      - -1
-     - 0.1421
-     - 0.008202
-     - -0.1085
+     - 0.1429
+     - 0.004065
+     - -0.1132
      - 4.336
      - 5.276
      - met
@@ -982,15 +1030,15 @@ Open items
 
 These rows are missed at a crossing:
 
-- startup_final (startup.final_error_pct) is 4.152 at ss_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.158 at ss_3v0_m40c trimcode=-32, against at most 4 %.
 - startup_final (startup.final_error_pct) is 4.836 at ss_3v0_m40c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.69 at ff_3v0_85c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.694 at ff_3v0_85c trimcode=-32, against at most 4 %.
 - startup_final (startup.final_error_pct) is 4.002 at ff_3v0_85c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.959 at ss_3v0_85c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.75 at ss_bcs_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.952 at ss_3v0_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.757 at ss_bcs_3v0_m40c trimcode=-32, against at most 4 %.
 - startup_final (startup.final_error_pct) is 4.175 at ss_bcs_3v0_m40c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.99 at ff_wcs_3v6_85c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.754 at ff_3v0_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.989 at ff_wcs_3v6_85c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.761 at ff_3v0_m40c trimcode=-32, against at most 4 %.
 - startup_final (startup.final_error_pct) is 4.184 at ff_3v0_m40c trimcode=31, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.747 at ff_3v6_m40c trimcode=-32, against at most 4 %.
-- startup_final (startup.final_error_pct) is 4.189 at ff_3v6_m40c trimcode=31, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.753 at ff_3v6_m40c trimcode=-32, against at most 4 %.
+- startup_final (startup.final_error_pct) is 4.19 at ff_3v6_m40c trimcode=31, against at most 4 %.

@@ -160,37 +160,43 @@ The bench runs the whole chain over -40 to 85 C from a settled power-up, on each
 
 The supply-rejection curves go to ``psrr_curve.txt`` in the run folder (frequency, then the transistors and the model on 0.6 V, 0.9 V and 1.2 V, in dB of rejection).
 
-Figures from the model bench in the clean-clone CI run of commit 89bf741 on 2026-12-26, before the third range was added, extracted core with startup, rangenet and buffer as schematic:
+Figures from the model bench in the clean-clone CI run of commit c5812e8 on 2026-12-26, extracted core with startup, trim, rangenet and buffer as schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - max_error_mv
+     - modes_error_mv
      - psrr_gap_db
-     - DC rejection 0.6 V / 0.9 V (dB)
+     - DC rejection 0.6 V / 0.9 V / 1.2 V (dB)
      - fpole1 (Hz)
      - core_ua
    * - tt_3v3_27c
-     - 0.508
-     - 0.20
-     - 78.1 / 74.8
-     - 3524
+     - 0.759
+     - 0.759
+     - 1.57
+     - 77.7 / 74.5 / 72.2
+     - 4171
      - 5.34
    * - ss_3v0_m40c
-     - 0.488
-     - 0.07
-     - 79.8 / 76.6
-     - 1403
+     - 0.732
+     - 0.732
+     - 1.13
+     - 79.5 / 76.3 / 73.9
+     - 1543
      - 4.92
    * - ff_3v6_85c
-     - 0.521
-     - 0.21
-     - 78.2 / 75.2
-     - 10050
+     - 0.775
+     - 0.775
+     - 2.83
+     - 77.3 / 74.6 / 72.5
+     - 14580
      - 5.84
 
-Above the decade point the model follows the transistors within about 4 dB up to 100 MHz at nine points in ten, except near 3 MHz, where the transistors show a notch and the model reads up to 10 dB less rejection.
+The largest error is on the 1.2 V range at code 31 at every corner. The supply-rejection gap is largest at ff_3v6_85c, where the pole of the filter on the string top lies near the decade point above ``fpole1``, and the model's single pole for the tap reads up to 2.8 dB less rejection there than the transistors.
+
+In the CI run of commit 89bf741, before the third range and the filter on the string top, the model followed the transistors above the decade point within about 4 dB up to 100 MHz at nine points in ten, except near 3 MHz, where the transistors showed a notch and the model read up to 10 dB less rejection. That comparison was not repeated on the present circuits.
 
 The bench also prints the fitted trim at the corner's temperature: the mean step over the code (``trim_step_pct``, the span from -32 to 31 over 63), the change at each end (``trim_plus31_pct``, ``trim_minus32_pct``), ``weighttc`` (``trim_tc_ppm``) and ``vtrim`` (``trim_threshold_v``). The figures below come from ``signoff sim signoff/sauref.toml model --corner CORNER`` at the working tree that added the trim, one corner at a time, with the model set against the schematic blocks (startup, trim, rangenet, buffer) and the extracted core. They are not CI results. At code 0 they equal the CI run's above.
 

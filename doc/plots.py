@@ -48,7 +48,10 @@ def simulate(bench, corner, config=SIGNOFF, at=()):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
         raise PlotError(f"{bench} at {corner} failed:\n{done.stdout}{done.stderr}")
-    return out / "spec" / bench / corner
+    folders = sorted((out / "spec" / bench).glob(f"{corner}*"))
+    if len(folders) != 1:
+        raise PlotError(f"{bench} at {corner} left {len(folders)} run folders in {out / 'spec' / bench}")
+    return folders[0]
 
 
 def ran(bench, corner, config=SIGNOFF):

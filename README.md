@@ -81,30 +81,30 @@ The distance of LU.b is Euclidean, and every part of the N+ area must be in reac
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 2d2d67e, on 2026-12-26, with 8 cores, an empty HOME and nothing else running on the machine, which took 16.0 minutes and 101 CPU-minutes (user 100.1 and system 1.2). The run of 2b75bf2 before it, with the same circuits and rows, took 29.5 minutes and 198 CPU-minutes. Since then the command benches simulate each group of parallel HBT units as one instance (Layout, above), the drift bench and the model bench's chains take the points below -15 C as operating points of their own, and a transient that stops on a time step is repeated at half its maximum step before its output step (design notes, Simulation). In this run the trim bench's 93 runs took 35.3 minutes, 19 of them repeated after a stop on a time step, against about 70 minutes before. Every mismatch sample drew new values, so the worst sample of several rows moved: the largest VREF error before trim from 1.55% to 2.10% (ss_3v0_m40c sample 15), the largest drift over the samples from 58.1 to 40.2 ppm/C, and the largest trimmed error at 27 C from 0.070% to 0.082% (ss_3v0_m40c sample 2, where the step from code -1 to 0 is 0.174%, wider than any step of a nominal die). Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, trim, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them, and at trim code 0 unless it names a code. Its verdict was SIGNOFF PASS: every row was met, and the four planted circuit faults were caught. `signoff/pending` holds no row.
+Figures from one run of `.ci/run` on a clean clone of commit c5812e8, on 2026-12-26, with 8 cores and an empty HOME. `make crossings` ran on three cores beside it, so its 27.9 minutes and 150 CPU-minutes (user 148.6 and system 1.3) are more than a run alone takes. Every row of `signoff/sauref.toml` simulates the drawn core from its extraction, with startup, trim, rangenet and buffer as schematic, although signoff's own table words every row as met on the schematic. Each row runs at the three corners of the locked limits unless it names fewer, with 30 fixed-seed mismatch samples where it asks for them, and at trim code 0 unless it names a code. Its verdict was SIGNOFF PASS: every row was met, and the four planted circuit faults were caught. `signoff/pending` holds no row. In that run the start-up rows over mismatch still ran the 1.2 V chain beside the other two. Since then they run the 0.6 V and 0.9 V chains alone (`twelve = 0`), to save about 9 CPU-minutes, and the nominal start-up runs keep all three; no circuit changed.
 
 | Row | Limit | Worst figure | Unit | Where | Status |
 |---|---|---|---|---|---|
-| VREF error, worse of both ranges, whole chain, typical corner | at most 4 | 0.14348 | % | tt_3v3_27c | met on the extracted core |
-| VREF error, worse of both ranges, whole chain, each corner at its own temperature | at most 4 | 0.40718 | % | ss_3v0_m40c | met on the extracted core |
-| AVDD current with the 100 kOhm load, worse range | at most 80 | 65.274 | uA | tt_3v3_27c | met on the extracted core |
-| VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | 2.0964 | % | ss_3v0_m40c temp=27 sample 15 | met on the extracted core |
-| VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 2.1606 | % | ss_3v0_m40c temp=27 sample 15 | met on the extracted core |
-| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 19.303 | ppm/C | ss_3v0_m40c | met on the extracted core |
-| box-method drift at the typical corner | at most 30 | 9.6748 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
-| DC supply rejection at VREF, worse range | at least 50 | 74.794 | dB | tt_3v3_27c | met on the extracted core |
-| DC supply rejection at VREF, stretch | at least 65 | 74.794 | dB | tt_3v3_27c | met on the extracted core (stretch) |
-| peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 0.53832 | mV | ss_3v0_m40c | met on the extracted core |
-| from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 18.729 | us | ss_3v0_m40c | met on the extracted core |
-| from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 4.0553 | us | ss_3v0_m40c | met on the extracted core |
+| VREF error, worse of both ranges, whole chain, typical corner | at most 4 | 0.14387 | % | tt_3v3_27c | met on the extracted core |
+| VREF error, worse of both ranges, whole chain, each corner at its own temperature | at most 4 | 0.40676 | % | ss_3v0_m40c | met on the extracted core |
+| AVDD current with the 100 kOhm load, worse range | at most 80 | 68.966 | uA | tt_3v3_27c | met on the extracted core |
+| VREF error from 0.6 V at 27 C, before trim | at least -4, at most 4 | 1.9001 | % | ss_3v0_m40c temp=27 sample 15 | met on the extracted core |
+| VREF error from 0.9 V at 27 C, before trim | at least -4, at most 4 | 2.1355 | % | ss_3v0_m40c temp=27 sample 15 | met on the extracted core |
+| box-method drift of VREF over -40 to 85 C, 0.6 V range | at most 60 | 19.308 | ppm/C | ss_3v0_m40c | met on the extracted core |
+| box-method drift at the typical corner | at most 30 | 9.6768 | ppm/C | tt_3v3_27c | met on the extracted core (stretch) |
+| DC supply rejection at VREF, worse range | at least 50 | 72.201 | dB | tt_3v3_27c | met on the extracted core |
+| DC supply rejection at VREF, stretch | at least 65 | 72.201 | dB | tt_3v3_27c | met on the extracted core (stretch) |
+| peak VREF deviation under a 100 mV, 20 MHz supply square wave with 1 ns edges, worse range | at most 10 | 0.65502 | mV | ss_3v0_m40c | met on the extracted core |
+| from the start of a 1 us supply ramp until VREF stays within 1% of final, worse range | at most 30 | 21.183 | us | ss_3v0_m40c | met on the extracted core |
+| from the range pin edge until VREF stays within 0.5% of final, worse direction | at most 5 | 1.0813 | us | ss_3v0_m40c | met on the extracted core |
 | phase margin of the bandgap core loop | at least 45 | 65.5 | deg | ff_3v6_85c | met on the extracted core |
-| phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 74.72 | deg | ff_3v6_85c | met on the extracted core |
-| largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | 0.5211 | mV | ff_3v6_85c | met on the extracted core |
-| start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 19.064 | us | ss_3v0_m40c sample 19 | met on the extracted core |
-| peak VREF over its final value after a 1 us supply ramp, less one, worse range | at most 5 | 2.4161e-05 | % | ss_3v0_m40c | met on the extracted core |
-| start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 3.1641e-05 | % | ss_3v0_m40c sample 24 | met on the extracted core |
-| VREF error 40 us after the supply ramp, worse range, so a start-up into a false state fails | at most 4 | 0.40722 | % | ss_3v0_m40c | met on the extracted core |
-| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 40.185 | ppm/C | ss_3v0_m40c sample 15 | met on the extracted core |
+| phase margin of the output buffer loop with 100 kOhm and 5 pF, worse range | at least 45 | 68.39 | deg | ff_3v6_85c | met on the extracted core |
+| largest difference between the Verilog-A model and the transistors over -40 to 85 C | at most 1.5 | 0.7748 | mV | ff_3v6_85c | met on the extracted core |
+| start-up time over 30 mismatch samples, cold slow corner and typical | at most 30 | 21.415 | us | ss_3v0_m40c sample 23 | met on the extracted core |
+| peak VREF over its final value after a 1 us supply ramp, less one, worst of the three ranges | at most 5 | 0.00015731 | % | ss_3v0_m40c | met on the extracted core |
+| start-up overshoot over the 30 mismatch samples of the start-up time row | at most 5 | 0.00022553 | % | ss_3v0_m40c sample 15 | met on the extracted core |
+| VREF error 40 us after the supply ramp, worst of the three ranges, so a start-up into a false state fails | at most 4 | 0.40702 | % | ss_3v0_m40c | met on the extracted core |
+| box-method drift on the 0.6 V range over 30 mismatch samples at each corner | at most 60 | 40.893 | ppm/C | ss_3v0_m40c sample 15 | met on the extracted core |
 | open-loop gain of the error amplifier in the closed core loop, which sets the supply rejection | at least 80 | 117.31 | dB | tt_3v3_27c | met on the extracted core |
 | core branch current beside the accuracy figures, within 20% of its 5.5 uA nominal | at least 4.4, at most 6.6 | 4.8124 | uA | ss_3v0_m40c temp=27 sample 1 | met on the extracted core |
 | least core branch current over the temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.824 | uA | ss_3v0_m40c | met on the extracted core |
@@ -112,21 +112,29 @@ Figures from one run of `.ci/run` on a clean clone of commit 2d2d67e, on 2026-12
 | core branch current at the core loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9214 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current at the buffer loop's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.9214 | uA | ss_3v0_m40c | met on the extracted core |
 | core branch current before the supply square wave, within 20% of nominal | at least 4.4, at most 6.6 | 4.9214 | uA | ss_3v0_m40c | met on the extracted core |
-| tap ratio of the 0.6 V range, vtap over the top of the string, fitted from a simulation of rangenet (10/15 by design) | at least 0.66, at most 0.673 | 0.66667 | V/V | ff_3v6_85c | met on the extracted core |
-| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, both ranges | at most 3 | 0.3569 | dB | ff_3v6_85c | met on the extracted core |
+| tap ratio of the 0.6 V range, vtap over the top of the string, fitted from a simulation of rangenet (10/20 by design) | at least 0.495, at most 0.505 | 0.5 | V/V | tt_3v3_27c | met on the extracted core |
+| largest difference between the Verilog-A model and the transistors over -40 to 85 C on the 1.2 V range, at trim codes 0, -32 and 31 | at most 1.5 | 0.7748 | mV | ff_3v6_85c | met on the extracted core |
+| largest difference between the model's and the transistors' supply rejection, at DC and a decade above the amplifier's first pole, every range | at most 3 | 2.829 | dB | ff_3v6_85c | met on the extracted core |
 | core branch current at the model bench's operating point, within 20% of nominal | at least 4.4, at most 6.6 | 4.921 | uA | ss_3v0_m40c | met on the extracted core |
-| least supply rejection at VREF from 1 Hz to 10 MHz, worse range, with 100 kOhm and 5 pF | at least 40 | 42.385 | dB | ff_3v6_85c | met on the extracted core |
-| DC supply rejection at VREF, worse range, with margin over the stretch row | at least 70 | 74.794 | dB | tt_3v3_27c | met on the extracted core |
-| start-up overshoot, worse range, with margin under the 5% row | at most 4 | 2.4161e-05 | % | ss_3v0_m40c | met on the extracted core |
-| start-up overshoot over 30 mismatch samples at the corner where it is greatest | at most 4 | 3.1641e-05 | % | ss_3v0_m40c sample 24 | met on the extracted core |
-| peak VREF deviation under the 100 mV, 20 MHz supply square wave, worse range, drawn core from its extraction | at most 1.5 | 0.53832 | mV | ss_3v0_m40c | met on the extracted core |
-| least and greatest step of VREF between consecutive trim codes, at 27 C and 3.3 V, every step positive | at least 0, at most 0.15 | 0.14598 | % | ss_3v0_m40c | met on the extracted core |
-| lesser of the two ends of the trim code, VREF at code -32 below and at code 31 above code 0, at 27 C and 3.3 V | at least 4 | 4.3318 | % | ss_3v0_m40c | met on the extracted core |
-| AVDD current with the 100 kOhm load, worse range, at both ends of the trim code | at most 80 | 65.665 | uA | tt_3v3_27c trimcode=31 | met on the extracted core |
-| least supply rejection at VREF from 1 Hz to 10 MHz, worse range, at both ends of the trim code | at least 40 | 40.416 | dB | ff_3v6_85c trimcode=-32 | met on the extracted core |
-| VREF error from 0.6 V at 27 C and 3.3 V at the code that the tester's search chose | at least -0.1, at most 0.1 | 0.082234 | % | ss_3v0_m40c sample 2 | met on the extracted core |
-| worst VREF error from 0.6 V over -40 to 85 C at the corner's supply, at the code chosen at 27 C | at least -0.75, at most 0.75 | -0.38267 | % | ss_3v0_m40c sample 23 | met on the extracted core |
+| least supply rejection at VREF from 1 Hz to 10 MHz, worst of the three ranges, with 100 kOhm and 5 pF | at least 40 | 45.236 | dB | ff_3v6_85c | met on the extracted core |
+| DC supply rejection at VREF, worst of the three ranges, with margin over the stretch row | at least 70 | 72.201 | dB | tt_3v3_27c | met on the extracted core |
+| start-up overshoot, worst of the three ranges, with margin under the 5% row | at most 4 | 0.00015731 | % | ss_3v0_m40c | met on the extracted core |
+| start-up overshoot over 30 mismatch samples at the corner where it is greatest | at most 4 | 0.00022553 | % | ss_3v0_m40c sample 15 | met on the extracted core |
+| peak VREF deviation under the 100 mV, 20 MHz supply square wave, worst of the three ranges, drawn core from its extraction | at most 1.5 | 0.65502 | mV | ss_3v0_m40c | met on the extracted core |
+| least and greatest step of VREF between consecutive trim codes, at 27 C and 3.3 V, every step positive | at least 0, at most 0.15 | 0.14708 | % | ss_3v0_m40c | met on the extracted core |
+| lesser of the two ends of the trim code, VREF at code -32 below and at code 31 above code 0, at 27 C and 3.3 V | at least 4 | 4.3309 | % | ss_3v0_m40c | met on the extracted core |
+| AVDD current with the 100 kOhm load, worse of 0.6 V and 0.9 V, at both ends of the trim code | at most 80 | 69.357 | uA | tt_3v3_27c trimcode=31 | met on the extracted core |
+| least supply rejection at VREF from 1 Hz to 10 MHz, worst of the three ranges, at both ends of the trim code | at least 40 | 42.41 | dB | ff_3v6_85c trimcode=-32 | met on the extracted core |
+| VREF error from 0.6 V at 27 C and 3.3 V at the code that the tester's search chose | at least -0.1, at most 0.1 | -0.089812 | % | ss_3v0_m40c sample 23 | met on the extracted core |
+| worst VREF error from 0.6 V over -40 to 85 C at the corner's supply, at the code chosen at 27 C | at least -0.75, at most 0.75 | -0.4285 | % | ss_3v0_m40c sample 15 | met on the extracted core |
 | least core branch current over the trimmed temperature sweep, within 20% of nominal | at least 4.4, at most 6.6 | 4.7537 | uA | ss_3v0_m40c sample 1 | met on the extracted core |
+| VREF error from 1.2 V at 27 C, before trim | at least -4, at most 4 | 2.1378 | % | ss_3v0_m40c temp=27 sample 15 | met on the extracted core |
+| VREF error from 1.2 V, whole chain from power-up, each corner at its own temperature | at most 4 | 0.40633 | % | ss_3v0_m40c | met on the extracted core |
+| from the pin edge until VREF stays within 0.5% of final, for a step between 1.2 V and each other range, worst of the four | at most 5 | 2.6989 | us | ss_3v0_m40c | met on the extracted core |
+| peak VREF deviation on the 1.2 V range under the 100 mV, 20 MHz supply square wave with 1 ns edges | at most 10 | 0.65502 | mV | ss_3v0_m40c | met on the extracted core |
+| from the start of a 1 us supply ramp until VREF on the 1.2 V range stays within 1% of final | at most 30 | 21.183 | us | ss_3v0_m40c | met on the extracted core |
+| least margin of drain-source over saturation voltage of the buffer's signal-path devices, the buffer alone with its input at 1.26 V | at least 50 | 109.84 | mV | ss_3v0_m40c | met on the extracted core |
+| AVDD current with the 100 kOhm load on the 1.2 V range | at most 80 | 71.974 | uA | tt_3v3_27c | met on the extracted core |
 
 
 `signoff/bgcore.toml` judges the drawn core alone, and its verdict in the same run was SIGNOFF PASS bgcore.
@@ -140,7 +148,7 @@ Figures from one run of `.ci/run` on a clean clone of commit 2d2d67e, on 2026-12
 | layout fault (the via stack feeding the ne Q2 site left out) | caught by LVS |
 | LU.b and wide-metal spacing, the project's own script (`make rules`, in the same CI run) | 0 violations of each rule |
 
-A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors) are recorded in `doc/crossings.rst` from `make crossings CROSSINGS_JOBS=6` at commit 7e9f487, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic, in 13.4 minutes. There the trim bench reads every code at every crossing, and the start-up bench runs at codes -32 and 31 as well as at code 0. Every bound on the trim bench's figures was met at every crossing (steps 0.131% to 0.146%, trimmed error at 27 C -0.065% to +0.012%, over temperature -0.297% to -0.104%), and the power-up bench, a 1 ms supply ramp with vdl absent and then late, came up on the 0.6 V range within -0.28% to +0.67% with the range latch low at all 15 crossings. One kind of bound was missed, an open item of that record: the start-up bench's final error from 0.6 V or 0.9 V (`startup_final`, at most 4%) reads 4.0% to 5.0% at twelve of the fourteen end-code runs, because the trim moves VREF by -4.5% and +4.3% there on purpose, so that bound does not apply at the ends of the code. The start-up time and overshoot bounds were met there: the slowest start-up took 25.3 us (ss_3v0_85c, code 31), and at code -32 the overshoot reached 2.4% (ss_3v0_m40c), because the copy of the sign leg comes up late.
+A row not yet met would be listed with its reason in `signoff/pending`, which CI prints, and the list is empty. The crossings of the specification's ranges (slow and cold, fast and hot at 3.0 V, slow and hot at 3.0 V, fast and cold at both supplies, the MOS skews, and passives against transistors) are recorded in `doc/crossings.rst` from `make crossings CROSSINGS_JOBS=3` at commit c5812e8, the circuits and benches of the run above, with the core from its extraction and the other blocks as schematic, in 42.5 minutes beside that CI run. There the trim bench reads every code at every crossing, and the start-up bench runs at codes -32 and 31 as well as at code 0, on all three ranges. Every bound on the trim bench's figures was met at every crossing (steps 0.133% to 0.147%, trimmed error at 27 C -0.069% to +0.008%, over temperature -0.303% to -0.109%), the range step settled within 1.43 us between 0.6 V and 0.9 V and within 2.85 us into or out of 1.2 V at every crossing, and the power-up bench, a 1 ms supply ramp with vdl absent and then late, came up on the 0.6 V range within -0.28% to +0.68% with both range latches low at all 15 crossings. One kind of bound was missed, an open item of that record: the start-up bench's final error from the nominal value of each range (`startup_final`, at most 4%) reads more than 4% at twelve of the fourteen end-code runs, because the trim moves VREF by about -4.5% and +4.3% there on purpose, so that bound does not apply at the ends of the code. The start-up time and overshoot bounds were met there: the slowest start-up took 27.7 us at code 0 and 27.8 us at code 31 (ss_3v0_85c), and at code -32 the overshoot reached 0.99% (ss_3v0_m40c), because the copy of the sign leg comes up late.
 
 ## Planted faults
 
@@ -174,7 +182,7 @@ Two commands set up and check a fresh clone on a machine with the tools below.
 | `make run` | the main job: the whole chain at tt, 3.3 V, 27 C and trim code 0 from a supply ramp, printing VREF on each range (`vref06_v`, `vref09_v`, `vref12_v`) and the supply current (`idd_ua`, and `range12_idd_ua` on 1.2 V) |
 | `make test` | installs the Python packages, builds the gm/ID tables and runs the unit tests (`python3 -m pytest`) |
 
-`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record (`CROSSINGS_JOBS=N` runs N simulations at a time, 2 by default), `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 16.0 minutes and 101 CPU-minutes on 8 cores.
+`signoff sim signoff/sauref.toml trim --samples 0` runs the trim search on the nominal die of each corner, prints the step, span, chosen code and trimmed errors, and leaves VREF at every code in `trim_readings.txt` of each run folder. `make model` compiles the model with OpenVAF, `make noise-record` fits it at tt and runs a seeded supply-noise record on it (outside CI), `make sizes` prints every size that the sizing script sets, `make layout` and `make extract` build the drawn core and its netlist, `make rules` measures LU.b and the wide-metal spacing on it, `make crossings` reruns the crossings and rewrites their record (`CROSSINGS_JOBS=N` runs N simulations at a time, 2 by default), `make datasheet` runs the datasheet's own benches (noise, line and load regulation, area) at the three corners and rewrites `doc/datasheet_figures.rst` (about 20 minutes, outside CI), `make plots` redraws the curves (VREF against trim code from the trim bench's runs of a sign-off run), and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs `make test`, `make extract`, `make rules`, `make model` and `signoff run` on `signoff/sauref.toml` and `signoff/bgcore.toml`; the run above took 27.9 minutes and 150 CPU-minutes on 8 cores with `make crossings` on three of them.
 
 ### Tools
 
