@@ -8,11 +8,12 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.model import RANGES as LEVELS
+
 ROOT = Path(__file__).resolve().parent.parent
 
-
 # range and range12 pins of each range, by its output node
-RANGES = {"vref06": ("0", "0"), "vref09": ("logic", "0"), "vref12": ("0", "logic")}
+RANGES = {f"vref{suffix}": tuple("logic" if level else "0" for level in levels) for suffix, levels in LEVELS.items()}
 
 
 class RecordError(RuntimeError):
